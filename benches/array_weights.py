@@ -3,7 +3,6 @@
 # array_weights.py  pair levels of the array on clkgen's phases
 # ==========================================================================
 
-import math
 import os
 import subprocess
 import sys
@@ -53,24 +52,12 @@ def deck_text(sequence, vdd, saves):
 def simulate_pairs(run_dir, vdd):
     """Pair levels of the weights bench's conversions, array alone.
 
-    Returns the pairs, the raw file and the control sequence exactly as
-    weights.simulate_pairs does.
+    Returns what weights.simulate_pairs returns.
     """
     run_dir = Path(run_dir)
-
-    # conversions and hold of the weights bench
-    conversions = [(weights.WARMUP_CODE, "b"), (weights.WARMUP_CODE, "a")]
-    conversions += [(code, pair) for code in weights.CODES for pair in ("b", "a")]
-    sequence = Sequence([code for code, _ in conversions], lead_cycles=6, first_edge=150e-9,
-                        cycles=14, transfer_cycle=13)
-    if [pair for _, pair in conversions] != sequence.pairs:
-        raise SystemExit("pair order of the stimulus differs from the sequencer's")
-
-    saves = {"vdd"}
-    for side in weights.SIDES:
-        for pair in weights.PAIRS:
-            saves |= {f"xarr.x{side}{pair}.cb_top", f"xarr.x{side}{pair}.cb_bottom"}
-            saves |= {node for node in weights.boot_nodes(side, pair).values() if node != "0"}
+    order = weights.conversions()
+    sequence = weights.bench_sequence(order)
+    saves = weights.saved_nodes()
 
     # run
     raw_path = run_dir / "array_weights.raw"
@@ -85,26 +72,8 @@ def simulate_pairs(run_dir, vdd):
         raise SystemExit(f"ngspice failed (exit {result.returncode}); see array_weights.log")
     raw = rawfile.read_raw(raw_path)
 
-    # levels
-    levels = {pair: {} for pair in weights.PAIRS}
-    for index, (code, pair) in enumerate(conversions):
-        if index < 2:
-            continue
-        t0, t1 = sequence.wait_window(index)
-        try:
-            level = weights.pair_level(raw, pair, t0, t1)
-        except (KeyError, ValueError) as error:
-            raise SystemExit(f"no level for code {code} on pair {pair}: {error}") from None
-        if not math.isfinite(level):
-            raise SystemExit(f"level of code {code} on pair {pair} is {level}")
-        levels[pair][code] = level
-
-    pairs = {
-        pair: {
-            "zero": levels[pair][0],
-            "onehot": [levels[pair][code] for code in weights.ONEHOT],
-            "full": levels[pair][1023],
-        }
-        for pair in weights.PAIRS
-    }
-    return pairs, raw, sequence
+    try:
+        pairs, repeats = weights.pair_levels(raw, sequence, order)
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"no pair level: {error}") from None
+    return pairs, repeats, raw, sequence, order

@@ -68,7 +68,7 @@ def simulated_pairs(run_dir, vdd):
     # switches on clkgen's phases as measured at tt, because the full deck
     # with clkgen costs ten minutes a seed.
     import array_weights
-    pairs, _, _ = array_weights.simulate_pairs(run_dir, vdd)
+    pairs = array_weights.simulate_pairs(run_dir, vdd)[0]
     check_pairs(pairs)
     return pairs
 

@@ -13,12 +13,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kavringtune import linearity, rawfile, waveform  # noqa: E402
-from sequence import Sequence, pwl_text  # noqa: E402
+from sequence import BITS, Sequence, pwl_text  # noqa: E402
 
 RATING_V = 1.95
 ONEHOT = [1 << k for k in range(10)]
 CODES = [0] + ONEHOT + [1023]
-WARMUP_CODE = 682
+RESIDUE_FLOOR_V = 0.05
 
 # Terminals (drain, gate, source, bulk) of every bootstrap device, by node name
 BOOT_DEVICES = {
@@ -139,45 +139,48 @@ def boot_vmax(raw, t_from):
     return worst
 
 
-def simulate_pairs(run_dir, vdd):
-    """Run the weights deck in run_dir and return each pair's levels in volts.
+def conversions():
+    """Codes and pairs in the order converted, from power-up.
 
-    Returns the pairs as linearity.dnl_carries takes them, the raw file and
-    the control sequence.
+    Code 0 comes first on each pair, with nothing before it, and again at
+    the end, so that a level left over from power-up shows as a change.
     """
-    run_dir = Path(run_dir)
+    order = [(code, pair) for code in CODES for pair in ("b", "a")]
+    return order + [(0, "b"), (0, "a")]
 
-    # Two conversions settle the replica bootstraps and the references before
-    # any level is kept. Without them code 0, converted first, sat 0.5 LSB
-    # above its steady value.
-    conversions = [(WARMUP_CODE, "b"), (WARMUP_CODE, "a")]
-    conversions += [(code, pair) for code in CODES for pair in ("b", "a")]
+
+def bench_sequence(order):
     # The hold after each conversion is cut to three cycles, which leaves the
     # bit weights alone and halves the run.
-    sequence = Sequence([code for code, _ in conversions], lead_cycles=6, first_edge=150e-9,
+    sequence = Sequence([code for code, _ in order], lead_cycles=6, first_edge=150e-9,
                         cycles=14, transfer_cycle=13)
-    if [pair for _, pair in conversions] != sequence.pairs:
+    if [pair for _, pair in order] != sequence.pairs:
         raise SystemExit("pair order of the stimulus differs from the sequencer's")
+    return sequence
 
+
+def saved_nodes():
     saves = {"vdd"}
     for side in SIDES:
         for pair in PAIRS:
-            saves |= {f"xarr.x{side}{pair}.cb_top", f"xarr.x{side}{pair}.cb_bottom"}
+            saves |= {f"xarr.x{side}{pair}.{plate}" for plate in ("ca_top", "cb_top", "cb_bottom")}
             saves |= {n for n in boot_nodes(side, pair).values() if n != "0"}
-    (run_dir / "weights.sp").write_text(deck_text(sequence, vdd, sorted(saves)))
-    result = subprocess.run(["ngspice", "-b", "-o", "weights.log", "weights.sp"], cwd=run_dir)
-    log = (run_dir / "weights.log").read_text(errors="replace")
-    if result.returncode != 0 or "error" in log.lower().split("total analysis time")[0].replace("errors=", ""):
-        raise SystemExit(f"ngspice failed (exit {result.returncode}); see weights.log")
-    raw = rawfile.read_raw(run_dir / "weights.raw")
+    return saves
 
+
+def pair_levels(raw, sequence, order):
+    """Each pair's levels as linearity takes them, and its repeated code 0."""
     levels = {pair: {} for pair in PAIRS}
-    for index, (code, pair) in enumerate(conversions):
-        if index < 2:
-            continue
+    repeats = {}
+    for index, (code, pair) in enumerate(order):
         t0, t1 = sequence.wait_window(index)
-        levels[pair][code] = pair_level(raw, pair, t0, t1)
-
+        level = pair_level(raw, pair, t0, t1)
+        if not np.isfinite(level):
+            raise SystemExit(f"level of code {code} on pair {pair} is {level}")
+        if code in levels[pair]:
+            repeats[pair] = level
+        else:
+            levels[pair][code] = level
     pairs = {
         pair: {
             "zero": levels[pair][0],
@@ -186,13 +189,55 @@ def simulate_pairs(run_dir, vdd):
         }
         for pair in PAIRS
     }
-    return pairs, raw, sequence
+    return pairs, repeats
+
+
+def p2_residue(raw, sequence, order):
+    """Worst fraction of the top plates' difference left at the end of a P2."""
+    time = raw.scale
+    worst = (0.0, "")
+    for index, (code, pair) in enumerate(order):
+        windows = [(sequence.edge(index, cycle), sequence.edge(index, cycle) + sequence.period / 2)
+                   for cycle in range(1, BITS + 1)]
+        for side in SIDES:
+            a = raw[f"v(xarr.x{side}{pair}.ca_top)"]
+            b = raw[f"v(xarr.x{side}{pair}.cb_top)"]
+            try:
+                ratio, cycle = waveform.share_residue(time, a, b, windows, RESIDUE_FLOOR_V)
+            except ValueError:
+                continue
+            if ratio > worst[0]:
+                worst = (ratio, f"code {code} on {side}{pair}, P2 of cycle {cycle + 1}")
+    if not worst[1]:
+        raise SystemExit("no P2 started from a step large enough to judge")
+    return worst
+
+
+def simulate_pairs(run_dir, vdd):
+    """Run the weights deck in run_dir and return each pair's levels in volts.
+
+    Returns the pairs as linearity.dnl_carries takes them, each pair's
+    repeated code-0 level, the raw file, the control sequence and the order
+    of conversions.
+    """
+    run_dir = Path(run_dir)
+    order = conversions()
+    sequence = bench_sequence(order)
+    saves = saved_nodes()
+    (run_dir / "weights.sp").write_text(deck_text(sequence, vdd, sorted(saves)))
+    result = subprocess.run(["ngspice", "-b", "-o", "weights.log", "weights.sp"], cwd=run_dir)
+    log = (run_dir / "weights.log").read_text(errors="replace")
+    if result.returncode != 0 or "error" in log.lower().split("total analysis time")[0].replace("errors=", ""):
+        raise SystemExit(f"ngspice failed (exit {result.returncode}); see weights.log")
+    raw = rawfile.read_raw(run_dir / "weights.raw")
+    pairs, repeats = pair_levels(raw, sequence, order)
+    return pairs, repeats, raw, sequence, order
 
 
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    pairs, raw, sequence = simulate_pairs(run_dir, vdd)
+    pairs, repeats, raw, sequence, order = simulate_pairs(run_dir, vdd)
 
     dnl = linearity.dnl_carries(pairs)
     carry, first, second = dnl["worst_at"]
@@ -212,6 +257,15 @@ def main():
     weights = linearity.weights(pairs[worse]["zero"], pairs[worse]["onehot"])
     for bit, weight in enumerate(weights):
         print(f"weight{bit}_lsb = {weight / lsb:.4f}")
+
+    first = linearity.first_conversion(pairs, repeats)
+    print(f"first_conversion_lsb = {abs(first['worst']):.4f}")
+    print(f"first_conversion_signed_lsb = {first['worst']:.4f}")
+    print(f"* first conversion of code 0 worst on pair {first['worst_at']}")
+
+    residue, where = p2_residue(raw, sequence, order)
+    print(f"p2_residue = {residue:.4e}")
+    print(f"* largest P2 residue at {where}")
 
     peak, where = boot_vmax(raw, sequence.edge(0))
     print(f"boot_vmax_v = {peak:.4f}")

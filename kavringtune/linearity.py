@@ -136,6 +136,29 @@ def dnl_carries(pairs, carries=CARRIES):
 
 
 # ----------------------------------------------------------------------------
+# Repeatability of code 0
+# ----------------------------------------------------------------------------
+
+def first_conversion(pairs, repeats):
+    """Worst change of a pair's code-0 level between two conversions.
+
+    pairs holds each pair's levels with its first conversion of code 0 as
+    "zero", and repeats each pair's later code-0 level. The change is in
+    LSB of the common endpoint line and keeps its sign (repeat - first).
+    """
+    checked = _pair_set(pairs)
+    if not isinstance(repeats, Mapping) or set(repeats) != set(checked):
+        raise ValueError(f"repeats must give a level for exactly the pairs {sorted(checked)}")
+    _, lsb = _common_line(checked)
+
+    names = list(checked)
+    changes = [(finite_scalar(repeats[name], f"pair {name!r} repeat") - checked[name][0]) / lsb
+               for name in names]
+    worst, index = _signed_worst(changes)
+    return {"worst": worst, "worst_at": names[index]}
+
+
+# ----------------------------------------------------------------------------
 # INL and fit error
 # ----------------------------------------------------------------------------
 

@@ -103,3 +103,40 @@ def mean_between(t, v, t0, t1):
                              [np.interp(t1, t, v)]])
     area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
     return float(area / (t1 - t0))
+
+
+def share_residue(t, a, b, windows, floor):
+    """Worst fraction of a charge share left unfinished.
+
+    For each window (start, end) the difference a - b at its end is taken
+    over the largest difference inside it, which is the step that the share
+    starts from. Windows whose largest difference stays below floor carry no
+    share worth judging and are passed over, but at least one must qualify.
+    Returns the worst ratio and the index of its window.
+    """
+    t, a = trace(t, a)
+    _, b = trace(t, b)
+    floor = finite_scalar(floor, "floor")
+    if floor <= 0:
+        raise ValueError(f"floor must be positive, not {floor:g}")
+
+    difference = a - b
+    worst = None
+    for index, (start, end) in enumerate(windows):
+        start = finite_scalar(start, "window start")
+        end = finite_scalar(end, "window end")
+        if end <= start:
+            raise ValueError(f"empty window {start:g} .. {end:g}")
+        if start < t[0] or end > t[-1]:
+            raise ValueError(f"window {start:g} .. {end:g} outside {t[0]:g} .. {t[-1]:g}")
+        inside = (t >= start) & (t <= end)
+        step = max(np.max(np.abs(difference[inside]), initial=0.0),
+                   abs(np.interp(start, t, difference)))
+        if step < floor:
+            continue
+        ratio = abs(np.interp(end, t, difference)) / step
+        if worst is None or ratio > worst[0]:
+            worst = (float(ratio), index)
+    if worst is None:
+        raise ValueError(f"no window starts from a step of {floor:g} or more")
+    return worst
