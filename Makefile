@@ -2,10 +2,11 @@
 # Makefile  build, run and check kavringtune
 # ==========================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/kavringtune.toml
+PYTHON   ?= python3
+CONFIG   := signoff/kavringtune.toml
+PACKAGES := numpy scipy matplotlib pytest klayout
 
-.PHONY: all run check test signoff clean
+.PHONY: all run check test signoff clean packages
 
 all: cosim seqpower model
 
@@ -14,10 +15,21 @@ include mk/model.mk
 include mk/flow.mk
 
 # --------------------------------------------------------------------------
+# Python packages the project imports
+# --------------------------------------------------------------------------
+
+packages: build/packages.stamp
+
+build/packages.stamp:
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+# --------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner
 # --------------------------------------------------------------------------
 
-run: all
+run: packages all
 	signoff sim $(CONFIG) top --corner tt --at mode=0
 	$(PYTHON) benches/plot_top.py $$(ls build/signoff/kavringtune.sim.top/spec/top/tt_mode_0*/top.raw | head -n 1) build/top_tt.png
 
@@ -25,10 +37,10 @@ run: all
 # Tests and sign-off
 # --------------------------------------------------------------------------
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: packages all
 	signoff run $(CONFIG)
 
 check: test signoff

@@ -19,37 +19,59 @@ RATING_V = 1.95
 ONEHOT = [1 << k for k in range(10)]
 CODES = [0] + ONEHOT + [1023]
 RESIDUE_FLOOR_V = 0.05
+RESIDUE_SPAN_S = 2e-9
 
 # Terminals (drain, gate, source, bulk) of every bootstrap device, by node name
 BOOT_DEVICES = {
     "mj": ("s", "gate", "d", "boot_bottom"),
-    "tn": ("s", "on", "boot_bottom", "vss"),
-    "tp": ("s", "onb", "boot_bottom", "vdd"),
-    "bb": ("boot_bottom", "offw", "vss", "vss"),
-    "bt": ("boot_top", "gate", "vdd", "boot_top"),
+    "tn": ("s", "ton", "boot_bottom", "vss"),
+    "tp": ("s", "tonb", "boot_bottom", "vdd"),
+    "bb": ("boot_bottom", "bbw", "bbs", "vss"),
+    "bt": ("boot_top", "gate", "pre", "boot_top"),
     "mg": ("gate", "x", "boot_top", "boot_top"),
     "xo": ("x", "gate", "boot_top", "boot_top"),
-    "xn": ("x", "on", "boot_bottom", "vss"),
-    "xp": ("x", "on", "vdd", "vdd"),
+    "xn": ("x", "xon", "boot_bottom", "vss"),
+    "xp": ("x", "xon", "pre", "vdd"),
     "gc": ("gate", "vdd", "mid", "mid"),
-    "gd": ("mid", "offw", "vss", "vss"),
+    "gd": ("mid", "gdw", "gds", "vss"),
 }
+BOOTSTRAPS = ("xjoin", "xrep")
 PAIRS = ("a", "b")
 SIDES = ("p", "n")
 
 
-def boot_nodes(side, pair):
+def boot_nodes(side, pair, bootstrap):
+    """Node of every bootstrap pin, for the join bootstrap or its replica."""
     pair_inst = f"xarr.x{side}{pair}"
-    inner = {name: f"{pair_inst}.xjoin.{name}" for name in ("gate", "boot_top", "boot_bottom", "x", "mid")}
-    inner.update({
-        "s": f"{pair_inst}.ca_top",
-        "d": f"{pair_inst}.cb_top",
-        "on": f"p2_{pair}",
-        "onb": f"p2b_{pair}",
-        "offw": f"p2wb_{pair}",
-        "vdd": "vdd",
-        "vss": "0",
-    })
+    inner = {name: f"{pair_inst}.{bootstrap}.xbs.{name}"
+             for name in ("gate", "boot_top", "boot_bottom", "x", "mid")}
+    inner.update({"vdd": "vdd", "vss": "0"})
+    if bootstrap == "xjoin":
+        inner.update({
+            "s": f"{pair_inst}.ca_top",
+            "d": f"{pair_inst}.cb_top",
+            "ton": f"{pair_inst}.xjoin.ton",
+            "tonb": f"{pair_inst}.xjoin.tonb",
+            "xon": f"p2_{pair}",
+            "bbw": f"{pair_inst}.xjoin.late1",
+            "gdw": f"p2wb_{pair}",
+            "pre": "vdd",
+            "bbs": "0",
+            "gds": "0",
+        })
+    else:
+        inner.update({
+            "s": f"{pair_inst}.cb_top",
+            "d": f"{pair_inst}.cb_top",
+            "ton": "vdd",
+            "tonb": "0",
+            "xon": f"{pair_inst}.xrep.rab",
+            "bbw": "0",
+            "gdw": f"ra_{pair}",
+            "pre": f"{pair_inst}.xrep.pre",
+            "bbs": "vref",
+            "gds": f"{pair_inst}.xrep.rab",
+        })
     return inner
 
 
@@ -127,15 +149,16 @@ def boot_vmax(raw, t_from):
     worst = (0.0, "")
     for side in SIDES:
         for pair in PAIRS:
-            nodes = boot_nodes(side, pair)
-            for device, terminals in BOOT_DEVICES.items():
-                waves = [raw["v(vdd)"][keep] * 0 if nodes[n] == "0" else raw[f"v({nodes[n]})"][keep]
-                         for n in terminals]
-                for i in range(4):
-                    for j in range(i + 1, 4):
-                        peak = float(np.max(np.abs(waves[i] - waves[j])))
-                        if peak > worst[0]:
-                            worst = (peak, f"{side}{pair}.{device}")
+            for bootstrap in BOOTSTRAPS:
+                nodes = boot_nodes(side, pair, bootstrap)
+                for device, terminals in BOOT_DEVICES.items():
+                    waves = [raw["v(vdd)"][keep] * 0 if nodes[n] == "0" else raw[f"v({nodes[n]})"][keep]
+                             for n in terminals]
+                    for i in range(4):
+                        for j in range(i + 1, 4):
+                            peak = float(np.max(np.abs(waves[i] - waves[j])))
+                            if peak > worst[0]:
+                                worst = (peak, f"{side}{pair}.{bootstrap}.{device}")
     return worst
 
 
@@ -160,11 +183,13 @@ def bench_sequence(order):
 
 
 def saved_nodes():
-    saves = {"vdd"}
+    saves = {"vdd", "vref"}
     for side in SIDES:
         for pair in PAIRS:
-            saves |= {f"xarr.x{side}{pair}.{plate}" for plate in ("ca_top", "cb_top", "cb_bottom")}
-            saves |= {n for n in boot_nodes(side, pair).values() if n != "0"}
+            saves |= {f"xarr.x{side}{pair}.{plate}"
+                      for plate in ("ca_top", "ca_bottom", "cb_top", "cb_bottom")}
+            for bootstrap in BOOTSTRAPS:
+                saves |= {n for n in boot_nodes(side, pair, bootstrap).values() if n != "0"}
     return saves
 
 
@@ -203,13 +228,44 @@ def p2_residue(raw, sequence, order):
             a = raw[f"v(xarr.x{side}{pair}.ca_top)"]
             b = raw[f"v(xarr.x{side}{pair}.cb_top)"]
             try:
-                ratio, cycle = waveform.share_residue(time, a, b, windows, RESIDUE_FLOOR_V)
+                ratio, cycle = waveform.share_residue(time, a, b, windows, RESIDUE_FLOOR_V,
+                                                     RESIDUE_SPAN_S)
             except ValueError:
                 continue
             if ratio > worst[0]:
                 worst = (ratio, f"code {code} on {side}{pair}, P2 of cycle {cycle + 1}")
     if not worst[1]:
         raise SystemExit("no P2 started from a step large enough to judge")
+    return worst
+
+
+def p1_residue(raw, sequence, order):
+    """Worst fraction of Ca's old voltage left at the end of a P1.
+
+    In P1 Ca's plate voltage goes from the last shared value to the bit's
+    level, VREF on the P side for a clear bit and on the N side for a set
+    one, and ground otherwise.
+    """
+    time = raw.scale
+    vref = raw["v(vref)"]
+    worst = (0.0, "")
+    for index, (code, pair) in enumerate(order):
+        for side in SIDES:
+            plate = raw[f"v(xarr.x{side}{pair}.ca_top)"] - raw[f"v(xarr.x{side}{pair}.ca_bottom)"]
+            for cycle in range(BITS):
+                bit = (code >> cycle) & 1
+                target = vref if bit != (side == "n") else 0.0 * vref
+                start = sequence.edge(index, cycle) + sequence.period / 2
+                window = [(start, start + sequence.period / 2)]
+                try:
+                    ratio, _ = waveform.share_residue(time, plate, target, window, RESIDUE_FLOOR_V,
+                                                      RESIDUE_SPAN_S)
+                except ValueError:
+                    continue
+                if ratio > worst[0]:
+                    worst = (ratio, f"code {code} on {side}{pair}, P1 of cycle {cycle}")
+    if not worst[1]:
+        raise SystemExit("no P1 started from a step large enough to judge")
     return worst
 
 
@@ -266,6 +322,9 @@ def main():
     residue, where = p2_residue(raw, sequence, order)
     print(f"p2_residue = {residue:.4e}")
     print(f"* largest P2 residue at {where}")
+    residue, where = p1_residue(raw, sequence, order)
+    print(f"p1_residue = {residue:.4e}")
+    print(f"* largest P1 residue at {where}")
 
     peak, where = boot_vmax(raw, sequence.edge(0))
     print(f"boot_vmax_v = {peak:.4f}")

@@ -24,36 +24,39 @@ cbottom bottom vss 24f
 * mj joins the two top plates with its gate held about VDD above its source
 * side. Every device whose terminals ride above VDD sits in its own well
 * (bulk on boot_bottom or mid), so no terminal pair exceeds VDD in steady
-* state. on/onb come from P2, offw is low over a wider window than P2.
-.subckt ar_boot vdd vss s d on onb offw pre
-* join switch: 0.42 um keeps its drain junction, the top-to-top coupling, small
-xmj s gate d boot_bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* state. ton/tonb close the bottom-plate gate, xon hands the gate to the
+* capacitor, bbw and gdw precharge it from pre. The discharge paths end on
+* bbs and gds.
+.subckt ar_boost vdd vss s d ton tonb xon bbw gdw pre bbs gds
+* join switch: 1.5 um puts the share's time constant near 1.4 ns at ss_cold,
+* where 0.42 um left 3 ns and 4e-3 of the step after P2
+xmj s gate d boot_bottom sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * bootstrap capacitor, top plate on the signal side
 xcb boot_bottom boot_top sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* boot_bottom follows s through a transmission gate driven by P2 itself, so it
-* is cut before boot_bottom is discharged. 1 um gates slow its turn-on, so the
-* gate has risen before boot_top is lifted above VDD.
-xtn s on boot_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtp s onb boot_bottom vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* boot_bottom follows s through a transmission gate. It must settle within
+* P2, because whatever charge it still lacks at the end of P2 is a radix
+* error that the replica cannot match.
+xtn s ton boot_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtp s tonb boot_bottom vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* precharge: boot_bottom to ground fast, boot_top to pre (VDD)
-xbb boot_bottom offw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* precharge: boot_bottom to ground fast, boot_top to VDD
+xbb boot_bottom bbw bbs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbt boot_top gate pre boot_top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * gate connection through mg, whose gate x follows boot_bottom when on
 xmg gate x boot_top boot_top sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xxo x gate boot_top boot_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xxn x on boot_bottom vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xxn x xon boot_bottom vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * x is lifted to VDD as soon as P2 ends, so mg opens before the gate is
 * discharged and boot_top keeps its charge
-xxp x on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xxp x xon pre vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Gate discharge is weaker than the boot_bottom pull-down, so boot_top and the
 * gate come down together before the gate is taken to ground.
 xgc gate vdd mid mid sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd mid offw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgd mid gdw gds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Isolated p-well to deep n-well junctions, estimates. The kit's pw2dn diode
 * stalled the power-up transient, so its zero-bias capacitance stands in.
@@ -64,7 +67,58 @@ cwellm mid vdd 1f
 cwg gate vss 1.5f
 cwt boot_top vss 2f
 cwb boot_bottom vss 1f
+.ends ar_boost
+
+* gate library
+.subckt ar_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends ar_inv
+
+* slow inverter, about 0.3 ns a stage
+.subckt ar_dly a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends ar_dly
+
+.subckt ar_nand2 a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+.ends ar_nand2
+
+* Join bootstrap. The bottom-plate gate closes two slow stages after P2
+* rises, so the gate has joined boot_top before boot_top is lifted above
+* VDD, and opens as soon as P2 falls. boot_bottom stays grounded through
+* the first of those stages, so the edges that hand the gate over cannot
+* kick it, and is grounded again one stage after P2 falls. Static gates
+* drive ton and tonb, since a slow stage's output is kicked above VDD by
+* the transmission gate's overlap. on and onb are P2, offw is low over a
+* wider window than P2.
+.subckt ar_boot vdd vss s d on onb offw
+xd1 on late1 vdd vss ar_dly
+xd2 late1 late vdd vss ar_dly
+xen on late tonb vdd vss ar_nand2
+xeni tonb ton vdd vss ar_inv
+xbs vdd vss s d ton tonb on late1 offw vdd vss vss ar_boost
 .ends ar_boot
+
+* Replica of the join bootstrap on Cb's top, held on with its capacitor
+* floating, so that Cb carries the load that the join bootstrap takes from
+* Ca's top in each P2. Its capacitor is charged afresh in every accumulator
+* reset, while Cb's top is held at VREF, so no state outlives a conversion.
+* Outside the reset the charging paths hang on pre, cut from VDD two slow
+* stages after the gate has rejoined boot_top, and the discharge paths end
+* on nodes that keep their devices reverse biased, because any subthreshold
+* current would reach Cb through the capacitor.
+.subckt ar_replica vdd vss vref top ra
+xri ra rab vdd vss ar_inv
+xrd1 rab rabd1 vdd vss ar_dly
+xrd2 rabd1 rabd vdd vss ar_dly
+xps pre rabd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbs vdd vss top top vdd vss rab vss ra pre vref rab ar_boost
+.ends ar_replica
 
 * --------------------------------------------------------------------------
 * One pair on one side
@@ -72,16 +126,16 @@ cwb boot_bottom vss 1f
 
 * Ca takes the bits, Cb accumulates. Both top plates carry the same switch
 * set (VREF, output, one side of the join) and Cb's top also carries a
-* bootstrap replica held on, which matches the load that the real bootstrap
-* takes from Ca's top in every P2. The replica's precharge device goes to
-* Cb's top instead of VDD, so its capacitor floats and never clamps.
+* bootstrap replica held on, which matches the load that the join bootstrap
+* takes from Ca's top in every P2.
 .subckt ar_pair vdd vss vref vout vg p1 ra tognd ref refb p2 p2b p2wb p3 p3b p3v
 xca ca_top ca_bottom vss vref ar_unit
 xcb cb_top cb_bottom vss vref ar_unit
 
-* top to VREF: 2 um for about 1 kOhm at ss_cold
-xta ca_top p1 vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtb cb_top ra vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* top to VREF: 4 um for about 1 kOhm at ss_cold. At 2 um the P1 loop's
+* time constant was 2.4 ns there and left 8e-4 of Ca's old value.
+xta ca_top p1 vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtb cb_top ra vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * top to output
 * The switch sits inside the charge-transfer loop with the output near mid
@@ -93,14 +147,15 @@ xobn cb_top p3 vout vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xobp cb_top p3b vout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * join and its replica
-xjoin vdd vss ca_top cb_top p2 p2b p2wb vdd ar_boot
-xrep vdd vss cb_top cb_top vdd vss vss cb_top ar_boot
+xjoin vdd vss ca_top cb_top p2 p2b p2wb ar_boot
+xrep vdd vss vref cb_top ra ar_replica
 
 * bottoms: Cb's ground switch is a dummy held off, for equal junctions
 xga ca_bottom tognd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgb cb_bottom vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xra ca_bottom ref vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb cb_bottom refb vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bottoms to VREF, the other half of the P1 loop, 4 um as the top switches
+xra ca_bottom ref vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb cb_bottom refb vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bottoms to the OTA input, on their own phase. Leaving the output phase,
 * they open ahead of the top switches, whose channel charge depends on the
 * output and would otherwise reach the OTA input as a memory of that output.
@@ -123,6 +178,17 @@ xnb vdd vss vref voutn vgn p1_b ra_b gndn_b refn_b refb_b p2_b p2b_b p2wb_b p3_b
 * VREF decoupling, about 5 pF of thin-oxide PMOS inverted at 1.2 V
 xd1 vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xd2 vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6
+
+* OTA inputs to VREF in the gap between the two pairs' output phases. The
+* inputs have no DC path, so without this their charge carried about 1e-3
+* of the previous output into the next one.
+xgp1 gapm p3v_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xgp2 gap p3v_b gapm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xgn1 gap p3v_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgn2 gap p3v_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the size of the bottom-plate switches, so the gap fully resets both inputs
+xvrp vgp gap vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvrn vgn gap vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimates
 cwvp vgp vss 10f

@@ -105,12 +105,14 @@ def mean_between(t, v, t0, t1):
     return float(area / (t1 - t0))
 
 
-def share_residue(t, a, b, windows, floor):
+def share_residue(t, a, b, windows, floor, span=0.0):
     """Worst fraction of a charge share left unfinished.
 
     For each window (start, end) the difference a - b at its end is taken
     over the largest difference inside it, which is the step that the share
-    starts from. Windows whose largest difference stays below floor carry no
+    starts from. With a span the end value is the mean over the last span of
+    the window, which averages out the trapezoidal rule's point-to-point
+    ringing. Windows whose largest difference stays below floor carry no
     share worth judging and are passed over, but at least one must qualify.
     Returns the worst ratio and the index of its window.
     """
@@ -119,6 +121,9 @@ def share_residue(t, a, b, windows, floor):
     floor = finite_scalar(floor, "floor")
     if floor <= 0:
         raise ValueError(f"floor must be positive, not {floor:g}")
+    span = finite_scalar(span, "span")
+    if span < 0:
+        raise ValueError(f"span must not be negative, not {span:g}")
 
     difference = a - b
     worst = None
@@ -134,7 +139,13 @@ def share_residue(t, a, b, windows, floor):
                    abs(np.interp(start, t, difference)))
         if step < floor:
             continue
-        ratio = abs(np.interp(end, t, difference)) / step
+        if span > 0:
+            if span >= end - start:
+                raise ValueError(f"span {span:g} does not fit the window {start:g} .. {end:g}")
+            final = mean_between(t, difference, end - span, end)
+        else:
+            final = np.interp(end, t, difference)
+        ratio = abs(final) / step
         if worst is None or ratio > worst[0]:
             worst = (float(ratio), index)
     if worst is None:

@@ -44,6 +44,21 @@ def test_residue_of_known_time_constant():
     assert index == 0
 
 
+def test_residue_mean_over_span():
+    t, a, b, windows = shares([2.7e-9])
+    span, length, tau = 2e-9, 18.8e-9, 2.7e-9
+    expected = tau / span * (np.exp(-(length - span) / tau) - np.exp(-length / tau))
+    ratio, _ = share_residue(t, a, b, windows, floor=0.01, span=span)
+    assert ratio == pytest.approx(expected, rel=1e-3)
+    ringing = np.where(np.arange(t.size) % 2 == 0, 1e-3, -1e-3)
+    smooth, _ = share_residue(t, a + ringing, b, windows, floor=0.01, span=span)
+    assert smooth == pytest.approx(expected, rel=0.05)
+    with pytest.raises(ValueError):
+        share_residue(t, a, b, windows, floor=0.01, span=-1e-9)
+    with pytest.raises(ValueError):
+        share_residue(t, a, b, windows, floor=0.01, span=20e-9)
+
+
 def test_residue_sign_of_difference_does_not_matter():
     t, a, b, windows = shares([2.7e-9])
     assert share_residue(t, b, a, windows, floor=0.01)[0] == \

@@ -102,11 +102,12 @@ signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 
 Two commands do all the set-up on a fresh machine with the SKY130 PDK in
 `$PDK_ROOT`, ngspice with d_cosim, Icarus Verilog, Yosys, OpenSTA and the
-OpenROAD flow scripts in `$FLOW_HOME`:
+OpenROAD flow scripts in `$FLOW_HOME`. Each works on its own in a fresh
+clone, and each installs the Python packages that the project imports.
 
 ```
-bash .ci/run          # installs the Python packages, builds, runs the tests and signoff run
 make run              # the whole circuit at tt: prints the six codes, writes build/top_tt.png
+bash .ci/run          # builds, runs the tests and signoff run on every configuration
 ```
 
 `make test` runs the measurement tests alone, and `make check` the tests
