@@ -94,6 +94,13 @@ xloadn vdd voutn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=5.7 ad=5.8 as=5.8 pd=40.
 + v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7) v(din8) v(din9)
 + i(vvdd) i(vvref) i(vvcm)
 
+* held tops and OTA inputs, for droop and drift
+.save v(xdut.vgp) v(xdut.vgn) v(xdut.vcmfb) v(xdut.p3v_a) v(xdut.p3v_b)
++ v(xdut.xarr.xpa.ca_top) v(xdut.xarr.xpa.ca_bottom) v(xdut.xarr.xpa.cb_top) v(xdut.xarr.xpa.cb_bottom)
++ v(xdut.xarr.xna.ca_top) v(xdut.xarr.xna.ca_bottom) v(xdut.xarr.xna.cb_top) v(xdut.xarr.xna.cb_bottom)
++ v(xdut.xarr.xpb.ca_top) v(xdut.xarr.xpb.ca_bottom) v(xdut.xarr.xpb.cb_top) v(xdut.xarr.xpb.cb_bottom)
++ v(xdut.xarr.xnb.ca_top) v(xdut.xarr.xnb.ca_bottom) v(xdut.xarr.xnb.cb_top) v(xdut.xarr.xnb.cb_bottom)
+
 .control
 set num_threads=1
 set filetype=binary
