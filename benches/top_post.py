@@ -143,11 +143,10 @@ def main():
     pair_droop, pair_index = droop.worst([entry[2] for entry in held])
     unit_droop = [droop.worst(list(entry[1].values())) for entry in held]
     unit_worst, unit_index = droop.worst([value for value, _ in unit_droop])
-    unit_name = list(held[unit_index][1])[unit_droop[unit_index][1]]
     print(f"droop_mv = {pair_droop * 1e3:.3f}")
     print(f"droop_code = {runs[pair_index]['code']}")
     print(f"droop_unit_mv = {unit_worst * 1e3:.3f}")
-    print(f"droop_unit = {held[unit_index][0]}_{unit_name}_code{runs[unit_index]['code']}")
+    print(f"droop_unit_code = {runs[unit_index]['code']}")
     print(f"droop_window_us = {held[0][3] * 1e6:.3f}")
     for run, (pair, units, differential, _) in zip(runs, held):
         print(f"droop_code{run['code']}_mv = {differential * 1e3:.3f}")

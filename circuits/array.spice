@@ -47,8 +47,11 @@ xmg gate x boot_top boot_top sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.
 xxo x gate boot_top boot_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xxn x on boot_bottom vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * x is lifted to VDD as soon as P2 ends, so mg opens before the gate is
-* discharged and boot_top keeps its charge
-xxp x on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* discharged and boot_top keeps its charge. The replica holds on for good,
+* so this device, off with its gate at VDD, feeds Cb's top through xxn and
+* the transmission gate. At 0.15 um it leaked 11 nA at ff_hot and lifted a
+* held Cb by 35 mV in the tracking wait, so it is 0.3 um (under 1 pA).
+xxp x on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Gate discharge is weaker than the boot_bottom pull-down, so boot_top and the
 * gate come down together before the gate is taken to ground.
