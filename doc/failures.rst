@@ -116,3 +116,95 @@ channel charge, which follows the output voltage, reached the OTA input.
 The bottom-plate switches now take their own phase from the undelayed
 output-phase request and open two delay stages ahead of the top gates, and
 code 512 lies 0.49 LSB off the line.
+
+13 Held level lifted by the replica bootstrap at ff_hot
+=======================================================
+
+In tracking at ff_hot the full scale fell short and code 512 sat 2.7 mV
+high, so the top bench put it 2.66 LSB off the endpoint line. The top bench
+now prints the change of every held unit (top plate less bottom plate) over
+the wait phase and the drift of the OTA inputs over the output phase. In
+the wait phase each Ca stayed within 0.04 mV, but each Cb rose by 11 to
+35 mV in 2.5 us, most where its top plate sat lowest, so the differential
+pair level moved by up to 11.6 mV. At tt the same units moved by at most
+0.25 mV.
+
+Cb's top carries a replica of the join switch's bootstrap, held on for
+good. Its x-lift PMOS (0.84/0.15 um) sits with its gate and source at VDD
+and reaches Cb's top through xxn and the transmission gate. A deck of one
+pair in the wait phase showed this device carrying 6 to 11 nA at ff_hot
+(about 0.06 nA at tt), and Cb did not move once the replica was taken out.
+The kit's PMOS at 0.15 um leaks four decades more at ff_hot than at
+0.3 um, so the device is now 0.84/0.3 um. Its x node still reaches 1.5 V
+within 0.6 ns of the end of P2 at ss_cold, ahead of the gate discharge.
+
+The table below gives the top bench before and after the change
+(``signoff sim signoff/kavringtune.toml top --corner C --at mode=M
+--samples 0``, schematic). Droop is the worst change of the differential
+pair level in the wait phase, and drift the worst change of VGP - VGN over
+the last 18 cycles of the output phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - fit_err_lsb
+     - settle_lsb
+     - cm_err_mv
+     - droop (mV)
+     - drift (mV)
+   * - ff_hot, tracking, before
+     - 2.66
+     - 0.94
+     - 6.5
+     - -11.65
+     - 1.01
+   * - ff_hot, tracking, after
+     - 0.33
+     - 0.41
+     - 6.7
+     - -0.50
+     - 0.52
+   * - ff_hot, acquisition, before
+     - 0.21
+     - 0.18
+     - 1.3
+     - 1.66
+     - 0.15
+   * - ff_hot, acquisition, after
+     - 0.43
+     - 0.09
+     - 1.4
+     - 0.26
+     - -0.22
+   * - tt, tracking, before
+     - 0.57
+     - 0.27
+     - 5.3
+     - 0.14
+     - 0.32
+   * - tt, tracking, after
+     - 0.79
+     - 0.41
+     - 5.5
+     - 0.06
+     - -0.42
+
+The tt figures in tracking differ by about 0.3 LSB between the two runs,
+although the droop at tt was 0.14 mV before the change. The top bench runs
+at ``reltol=3e-4``, which lets a node near 0.9 V settle anywhere within
+about 0.3 mV, so this is the bench's numerical scatter. With
+``reltol=5e-5``, no bypass and a 2 ns step, tt in tracking gives 0.46 LSB
+of fit error and 0.08 LSB of settling before the change and 0.45 LSB and
+0.08 LSB after it. At ff_hot in tracking the same settings give 0.46 LSB
+and 0.26 LSB after the change.
+
+Two effects remain. The leak had also offset part of a radix error of the
+array at ff_hot, so code 511 is now 0.43 LSB off the line in acquisition
+there, and the weights bench on the nominal seed at ff_hot gives a DNL of
+0.78 LSB at 511/512 where it gave 0.29 LSB (at 767) before. The replica's own floating gate still follows a late step of Cb's
+top through its gate connection and precharge PMOS (both 0.15 um), which
+takes about 0.85 mV from Cb over the tracking wait at code 512 and
+0.2 mV at codes 511 and 512 in acquisition. In the one-pair deck a 0.3 um
+gate connection cut that to a quarter, but that device also sets the
+bootstrap's terminal voltages, so it was left alone.
