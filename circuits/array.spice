@@ -12,9 +12,6 @@ xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* top plate and route to the VREF guard, bottom plate to substrate (estimates)
-cguard top vref 6f
-cbottom bottom vss 24f
 .ends ar_unit
 
 * --------------------------------------------------------------------------
@@ -54,16 +51,6 @@ xxp x on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 * gate come down together before the gate is taken to ground.
 xgc gate vdd mid mid sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd mid offw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Isolated p-well to deep n-well junctions, estimates. The kit's pw2dn diode
-* stalled the power-up transient, so its zero-bias capacitance stands in.
-cwellb boot_bottom vdd 1.5f
-cwellm mid vdd 1f
-
-* wire loads, estimates
-cwg gate vss 1.5f
-cwt boot_top vss 2f
-cwb boot_bottom vss 1f
 .ends ar_boot
 
 * --------------------------------------------------------------------------
@@ -123,8 +110,4 @@ xnb vdd vss vref voutn vgn p1_b ra_b gndn_b refn_b refb_b p2_b p2b_b p2wb_b p3_b
 * VREF decoupling, about 5 pF of thin-oxide PMOS inverted at 1.2 V
 xd1 vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xd2 vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.6 ps=32.6
-
-* wire loads, estimates
-cwvp vgp vss 10f
-cwvn vgn vss 10f
 .ends array
