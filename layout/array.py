@@ -1,0 +1,688 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# array.py  draws the charge-sharing array from its schematic
+# ==========================================================================
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "circuits" / "array.spice"
+
+# --------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# --------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":  (64, 20), "dnwell": (64, 18), "diff":   (65, 20),
+    "tap":    (65, 44), "poly":   (66, 20), "licon":  (66, 44),
+    "npc":    (95, 20), "nsdm":   (93, 44), "psdm":   (94, 20),
+    "li":     (67, 20), "mcon":   (67, 44), "met1":   (68, 20),
+    "via1":   (68, 44), "met2":   (69, 20), "via2":   (69, 44),
+    "met3":   (70, 20), "via3":   (70, 44), "met4":   (71, 20),
+    "capm":   (89, 44),
+}
+LABELS = {"met2": (69, 5), "met3": (70, 5)}
+
+DBU = 0.001
+
+# --------------------------------------------------------------------------
+# Geometry rules in use (um)
+# --------------------------------------------------------------------------
+
+SD = 0.48             # source/drain length, keeps the gate stub clear of both strips
+GATE_TO_LICON = 0.25
+STUB = 0.26           # met1 stub width, encloses a via1 by 0.055
+TRACK = 0.30          # met2 track width, encloses a via2 by 0.05
+TRACK_PITCH = 0.45
+M3_STUB = 0.34
+M3_PITCH = 0.70
+UNIT = 10.0           # MIM sub-unit side
+PLATE = 0.6           # met3 bottom plate beyond the MIM
+COLUMN_GAP = 2.2      # between sub-units, keeps met3 1.34 um from a foreign MIM
+ROW_GAP = 4.0         # between the unit row and the dummy row, holds the via stacks
+ISLAND = 0.5
+GUARD_CLEAR = 0.6
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# --------------------------------------------------------------------------
+# Schematic
+# --------------------------------------------------------------------------
+
+def read_subcircuits(path):
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+
+    subcircuits, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = {"ports": words[2:], "instances": []}
+            subcircuits[words[1]] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] in "xmc":
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            current["instances"].append({
+                "name": words[0], "nodes": nodes[:-1], "model": nodes[-1],
+                "params": {k: float(v) for k, v in params.items()},
+            })
+    return subcircuits
+
+
+def flatten(subcircuits, name, nets, prefix):
+    """Devices of subcircuit name with ports bound to nets, as flat records."""
+    body = subcircuits[name]
+    binding = dict(zip(body["ports"], nets))
+
+    def net(node):
+        return binding.get(node, f"{prefix}{node}")
+
+    devices = {}
+    for inst in body["instances"]:
+        path = f"{prefix}{inst['name']}"
+        if inst["model"] in subcircuits:
+            devices.update(flatten(subcircuits, inst["model"],
+                                   [net(n) for n in inst["nodes"]], path + "."))
+        elif inst["model"].startswith("sky130_fd_pr__"):
+            devices[path] = {"model": inst["model"],
+                             "nets": [net(n) for n in inst["nodes"]],
+                             "w": inst["params"]["w"], "l": inst["params"]["l"]}
+        else:
+            raise SystemExit(f"array.py: {path} is an ideal {inst['model']} "
+                             "element, which the layout cannot draw")
+    return devices
+
+
+# --------------------------------------------------------------------------
+# Shape collection
+# --------------------------------------------------------------------------
+
+class Shapes:
+    def __init__(self):
+        self.regions = {name: kdb.Region() for name in LAYERS}
+        self.texts = []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = kdb.Box(int(round(snap(min(x1, x2)) / DBU)), int(round(snap(min(y1, y2)) / DBU)),
+                      int(round(snap(max(x1, x2)) / DBU)), int(round(snap(max(y1, y2)) / DBU)))
+        self.regions[layer].insert(box)
+
+    def square(self, layer, x, y, side):
+        self.rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def text(self, layer, x, y, name):
+        self.texts.append((layer, x, y, name))
+
+    def write(self, layout, cell):
+        for name, region in self.regions.items():
+            index = layout.layer(*LAYERS[name])
+            cell.shapes(index).insert(region.merged())
+        for layer, x, y, name in self.texts:
+            index = layout.layer(*LABELS[layer])
+            cell.shapes(index).insert(kdb.Text(name, kdb.Trans(int(round(x / DBU)),
+                                                                int(round(y / DBU)))))
+
+
+# --------------------------------------------------------------------------
+# Via stacks
+# --------------------------------------------------------------------------
+
+def via1(shapes, x, y):
+    shapes.square("via1", x, y, 0.15)
+    shapes.rect("met1", x - STUB / 2, y - 0.16, x + STUB / 2, y + 0.16)
+    shapes.rect("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(shapes, x, y):
+    shapes.square("via2", x, y, 0.2)
+    shapes.square("met2", x, y, 0.4)
+    shapes.square("met3", x, y, ISLAND)
+
+
+def stack(shapes, x, y, top="met4", bottom="met1"):
+    """Vias from bottom to top at one point, with landing pads."""
+    order = ["met1", "met2", "met3", "met4"]
+    low, high = order.index(bottom), order.index(top)
+    if low <= 0 < high:
+        via1(shapes, x, y)
+    if low <= 1 < high:
+        via2(shapes, x, y)
+    if low <= 2 < high:
+        shapes.square("via3", x, y, 0.2)
+        shapes.square("met3", x, y, ISLAND)
+        shapes.square("met4", x, y, 0.6)
+
+
+# --------------------------------------------------------------------------
+# Devices
+# --------------------------------------------------------------------------
+
+def contact_column(shapes, x1, x2, y1, y2, pitch, layer, side=0.17):
+    """Cuts of one layer centred in a column, as many as fit."""
+    count = max(1, int((y2 - y1 - side) / pitch + 1e-6) + 1)
+    span = (count - 1) * pitch + side
+    start = (y1 + y2 - span) / 2
+    xc = (x1 + x2) / 2
+    for k in range(count):
+        y = start + k * pitch
+        shapes.rect(layer, xc - side / 2, y, xc + side / 2, y + side)
+    return start, start + span
+
+
+def mosfet(shapes, x0, y0, w, l, nets):
+    """One finger with its gate contact below the channel. Returns the stubs
+    (x, top of stub, net) of source, gate and drain, all running down."""
+    drain, gate, source = nets[0], nets[1], nets[2]
+    shapes.rect("diff", x0 - SD, y0, x0 + l + SD, y0 + w)
+    shapes.rect("poly", x0, y0 - 0.15, x0 + l, y0 + w + 0.13)
+
+    # gate contact
+    xc = x0 + l / 2
+    half = max(l, 0.27) / 2
+    shapes.rect("poly", xc - half, y0 - 0.48, xc + half, y0 - 0.15)
+    shapes.rect("licon", xc - 0.085, y0 - 0.40, xc + 0.085, y0 - 0.23)
+    shapes.rect("npc", xc - 0.185, y0 - 0.50, xc + 0.185, y0 - 0.13)
+    shapes.rect("li", xc - 0.085, y0 - 0.485, xc + 0.085, y0 - 0.145)
+    shapes.rect("mcon", xc - 0.085, y0 - 0.40, xc + 0.085, y0 - 0.23)
+    stubs = [(xc, y0 - 0.17, gate)]
+
+    # source and drain contacts
+    for xl, net in ((x0 - GATE_TO_LICON - 0.17, source), (x0 + l + GATE_TO_LICON, drain)):
+        low, high = contact_column(shapes, xl, xl + 0.17, y0 + 0.06, y0 + w - 0.06, 0.34, "licon")
+        shapes.rect("li", xl, low - 0.08, xl + 0.17, high + 0.08)
+        low, high = contact_column(shapes, xl, xl + 0.17, low - 0.08, high + 0.08, 0.36, "mcon")
+        stubs.append((xl + 0.085, high + 0.06, net))
+    return stubs
+
+
+def tap(shapes, x0, y0, height, net):
+    """A tap column of width 0.5 from y0 up, contacted and stubbed down."""
+    shapes.rect("tap", x0, y0, x0 + 0.5, y0 + height)
+    xl = x0 + 0.165
+    low, high = contact_column(shapes, xl, xl + 0.17, y0 + 0.06, y0 + height - 0.06, 0.34, "licon")
+    shapes.rect("li", xl, low - 0.08, xl + 0.17, high + 0.08)
+    low, high = contact_column(shapes, xl, xl + 0.17, low - 0.08, high + 0.08, 0.36, "mcon")
+    return (xl + 0.085, high + 0.06, net)
+
+
+def mim(shapes, x0, y0, side, top_net, bottom_net, up, top_offset, bottom_offset):
+    """A MIM sub-unit with its plate stubs, which leave on met1 upward or
+    downward from the via stacks beside it. Returns the stubs."""
+    sign = 1 if up else -1
+    edge = y0 + side if up else y0
+    shapes.rect("capm", x0, y0, x0 + side, y0 + side)
+    shapes.rect("met3", x0 - PLATE, y0 - PLATE, x0 + side + PLATE, y0 + side + PLATE)
+    shapes.rect("met4", x0, y0, x0 + side, y0 + side)
+    pitch = 1.0 if side > 6 else 0.8
+    count = int((side - 0.6) / pitch) + 1
+    start = x0 + (side - (count - 1) * pitch) / 2
+    for i in range(count):
+        for j in range(count):
+            shapes.square("via3", start + i * pitch, y0 + (start - x0) + j * pitch, 0.2)
+
+    # top plate: met4 tab to a stack 1.75 um off the MIM
+    xt = x0 + top_offset
+    yt = edge + sign * 1.75
+    shapes.rect("met4", xt - 0.3, edge, xt + 0.3, yt + sign * 0.3)
+    stack(shapes, xt, yt)
+
+    # bottom plate: met3 tab to a stack
+    xb = x0 + bottom_offset
+    yb = edge + sign * 1.95
+    shapes.rect("met3", xb - ISLAND / 2, edge, xb + ISLAND / 2, yb + sign * ISLAND / 2)
+    stack(shapes, xb, yb, top="met3")
+    return [(xt, yt, top_net), (xb, yb, bottom_net)]
+
+
+# --------------------------------------------------------------------------
+# Device groups of a switch row
+# --------------------------------------------------------------------------
+
+def footprint(device):
+    return device["l"] + 2 * SD
+
+
+def device_row(shapes, x, y0, devices, spacing=0.4):
+    stubs = []
+    for device in devices:
+        x += SD
+        stubs += mosfet(shapes, x, y0, device["w"], device["l"], device["nets"])
+        x += device["l"] + SD + spacing
+    return x - spacing, stubs
+
+
+def substrate_group(shapes, x, y0, devices, bulk):
+    """nfets on the substrate with a p-tap on the left."""
+    height = max(d["w"] for d in devices)
+    stubs = [tap(shapes, x, y0, min(height, 2.0), bulk)]
+    mid = x + 0.5 + 0.25
+    shapes.rect("psdm", x - 0.125, y0 - 0.125, mid, y0 + min(height, 2.0) + 0.125)
+    end, more = device_row(shapes, mid + 0.25, y0, devices)
+    shapes.rect("nsdm", mid, y0 - 0.125, end + 0.125, y0 + height + 0.125)
+    return end + 0.125, stubs + more
+
+
+def nwell_group(shapes, x, y0, devices, bulk):
+    """pfets in their own n-well with an n-tap on the left."""
+    height = max(d["w"] for d in devices)
+    x += 0.2
+    stubs = [tap(shapes, x, y0, min(height, 2.0), bulk)]
+    mid = x + 0.5 + 0.25
+    shapes.rect("nsdm", x - 0.125, y0 - 0.125, mid, y0 + min(height, 2.0) + 0.125)
+    end, more = device_row(shapes, mid + 0.25, y0, devices)
+    shapes.rect("psdm", mid, y0 - 0.125, end + 0.125, y0 + height + 0.125)
+    shapes.rect("nwell", x - 0.2, y0 - 0.7, end + 0.2, y0 + height + 0.2)
+    return end + 0.2, stubs + more
+
+
+def deep_well_group(shapes, x, y0, pfets, wells, ring_net):
+    """pfets on ring_net's n-well beside a deep n-well whose ring is that
+    same n-well, holding one isolated p-well for each (devices, bulk) in
+    wells, split by n-well strips."""
+    stubs = []
+    height = max(d["w"] for d in pfets)
+    x_start = x
+
+    # ring n-tap and the pfets outside the deep n-well
+    x += 0.2
+    stubs.append(tap(shapes, x, y0, min(height, 2.0), ring_net))
+    mid = x + 0.75
+    shapes.rect("nsdm", x - 0.125, y0 - 0.125, mid, y0 + min(height, 2.0) + 0.125)
+    end, more = device_row(shapes, mid + 0.25, y0, pfets)
+    stubs += more
+    shapes.rect("psdm", mid, y0 - 0.125, end + 0.125, y0 + height + 0.125)
+
+    # deep n-well and its ring
+    well_height = max(d["w"] for devices, _ in wells for d in devices)
+    dn_x0 = end + 0.6
+    dn_y0 = y0 - 1.63
+    dn_y1 = y0 + well_height + 1.63
+    cursor = dn_x0 + 1.03
+    holes = []
+    for devices, bulk in wells:
+        hole_x0 = cursor
+        cursor += 0.6
+        stubs.append(tap(shapes, cursor, y0, min(well_height, 2.0), bulk))
+        mid = cursor + 0.75
+        shapes.rect("psdm", cursor - 0.125, y0 - 0.125, mid, y0 + min(well_height, 2.0) + 0.125)
+        cursor, more = device_row(shapes, mid + 0.25, y0, devices)
+        stubs += more
+        shapes.rect("nsdm", mid, y0 - 0.125, cursor + 0.125, y0 + well_height + 0.125)
+        cursor += 0.6
+        holes.append((hole_x0, cursor))
+        cursor += 1.0
+    cursor -= 1.0
+    dn_x1 = cursor + 1.03
+    shapes.rect("dnwell", dn_x0, dn_y0, dn_x1, dn_y1)
+    ring = kdb.Region(kdb.Box(*[int(round(v / DBU)) for v in
+                                (dn_x0 - 0.4, dn_y0 - 0.4, dn_x1 + 0.4, dn_y1 + 0.4)]))
+    for hole_x0, hole_x1 in holes:
+        ring -= kdb.Region(kdb.Box(*[int(round(v / DBU)) for v in
+                                     (hole_x0, dn_y0 + 1.03, hole_x1, dn_y1 - 1.03)]))
+    shapes.regions["nwell"].insert(ring)
+    shapes.rect("nwell", x_start, y0 - 0.7, dn_x0, y0 + height + 0.2)
+    return dn_x1 + 0.4, stubs
+
+
+def mim_group(shapes, x, y0, device):
+    side = device["w"]
+    if abs(device["l"] - side) > 1e-9:
+        raise SystemExit("array.py: the bootstrap MIM must be square")
+    x0 = x + PLATE
+    stubs = mim(shapes, x0, y0 + 2.4, side, device["nets"][0], device["nets"][1],
+                up=False, top_offset=side - 1.0, bottom_offset=1.0)
+    return x0 + side + PLATE, stubs
+
+
+# --------------------------------------------------------------------------
+# Switch row of one side
+# --------------------------------------------------------------------------
+
+BOOT = {"substrate": ["xtn", "xxn", "xbb", "xgd"], "top_well": ["xbt", "xmg", "xxo"],
+        "vdd_well": ["xtp", "xxp"], "bottom_well": ["xmj"], "mid_well": ["xgc"],
+        "capacitor": "xcb"}
+PAIR_A_SIDE = ["xta", "xoan", "xga", "xra", "xva"]
+PAIR_B_SIDE = ["xvb", "xrb", "xgb", "xobn", "xtb"]
+PAIR_PFETS = ["xoap", "xobp"]
+
+
+def pick(devices, name):
+    if name not in devices:
+        raise SystemExit(f"array.py: device {name} is missing from {SCHEMATIC.name}")
+    return devices[name]
+
+
+def boot_block(shapes, x, y0, devices, prefix, reverse):
+    def group(names):
+        return [pick(devices, f"{prefix}.{n}") for n in names]
+
+    bulk = lambda name: pick(devices, f"{prefix}.{name}")["nets"][3]
+    steps = [
+        lambda x: deep_well_group(shapes, x, y0, group(BOOT["vdd_well"]),
+                                  [(group(BOOT["bottom_well"]), bulk("xmj")),
+                                   (group(BOOT["mid_well"]), bulk("xgc"))], bulk("xtp")),
+        lambda x: substrate_group(shapes, x + 1.5, y0, group(BOOT["substrate"]), bulk("xtn")),
+        lambda x: nwell_group(shapes, x + 3.0, y0, group(BOOT["top_well"]), bulk("xbt")),
+        lambda x: mim_group(shapes, x + 1.5, y0, pick(devices, f"{prefix}.{BOOT['capacitor']}")),
+    ]
+    if reverse:
+        steps.reverse()
+    stubs = []
+    for step in steps:
+        x, more = step(x)
+        stubs += more
+    return x, stubs
+
+
+def pair_block(shapes, x, y0, devices, prefix):
+    group = lambda names: [pick(devices, f"{prefix}.{n}") for n in names]
+    vss = pick(devices, f"{prefix}.xta")["nets"][3]
+    vdd = pick(devices, f"{prefix}.xoap")["nets"][3]
+    stubs = []
+    x, more = boot_block(shapes, x, y0, devices, f"{prefix}.xjoin", reverse=False)
+    stubs += more
+    x, more = substrate_group(shapes, x + 1.5, y0, group(PAIR_A_SIDE), vss)
+    stubs += more
+    x, more = nwell_group(shapes, x + 1.0, y0, group(PAIR_PFETS), vdd)
+    stubs += more
+    x, more = substrate_group(shapes, x + 1.0, y0, group(PAIR_B_SIDE), vss)
+    stubs += more
+    x, more = boot_block(shapes, x + 1.5, y0, devices, f"{prefix}.xrep", reverse=True)
+    stubs += more
+    return x, stubs
+
+
+# --------------------------------------------------------------------------
+# Capacitor matrix
+# --------------------------------------------------------------------------
+
+# Sub-unit order along one row, mirror-symmetric so that each unit's four
+# sub-units have their centroid at the row centre.
+PATTERN = ["Aa", "Ab", "Ba", "Bb", "Ab", "Aa", "Bb", "Ba",
+           "Ba", "Bb", "Aa", "Ab", "Bb", "Ba", "Ab", "Aa"]
+COLUMN_PITCH = UNIT + COLUMN_GAP
+TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
+
+
+def unit_nets(devices, pair_prefix, which):
+    unit = f"{pair_prefix}.xc{'a' if which == 'a' else 'b'}"
+    subunits = [pick(devices, f"{unit}.xc{k}") for k in range(1, 5)]
+    for subunit in subunits:
+        if abs(subunit["w"] - UNIT) > 1e-9 or abs(subunit["l"] - UNIT) > 1e-9:
+            raise SystemExit(f"array.py: {unit} sub-units must be {UNIT} x {UNIT} um")
+    return subunits[0]["nets"][0], subunits[0]["nets"][1]
+
+
+def dummy(shapes, x0, y0):
+    """A dummy sub-unit with both plates on the guard above it."""
+    shapes.rect("capm", x0, y0, x0 + UNIT, y0 + UNIT)
+    shapes.rect("met3", x0 - PLATE, y0 - PLATE, x0 + UNIT + PLATE, y0 + UNIT + PLATE)
+    for i in range(9):
+        for j in range(9):
+            shapes.square("via3", x0 + 1.0 + i * 1.0, y0 + 1.0 + j * 1.0, 0.2)
+    for k in range(10):
+        position = 0.5 + k * 1.0
+        for x, y in ((x0 + position, y0 - 0.35), (x0 + position, y0 + UNIT + 0.35),
+                     (x0 - 0.35, y0 + position), (x0 + UNIT + 0.35, y0 + position)):
+            shapes.square("via3", x, y, 0.2)
+
+
+def matrix_half(shapes, devices, pairs, y0):
+    """One row of sub-units from y0 up, the dummy ring around it, and the
+    VREF guard on met4. Returns the stubs that rise above the dummy row and
+    the x span of the matrix."""
+    units = {}
+    for key, prefix in pairs.items():
+        units[key + "a"] = unit_nets(devices, prefix, "a")
+        units[key + "b"] = unit_nets(devices, prefix, "b")
+
+    plates = kdb.Region()
+    stubs = []
+    unit_top = y0 + UNIT
+    dummy_y0 = unit_top + ROW_GAP
+    dummy_top = dummy_y0 + UNIT
+    rise = dummy_top + 1.9
+
+    for column, key in enumerate(PATTERN):
+        x0 = column * COLUMN_PITCH
+        top, bottom = units[key]
+        low = mim(shapes, x0, y0, UNIT, top, bottom, up=True,
+                  top_offset=TOP_OFFSET, bottom_offset=BOTTOM_OFFSET)
+        for x, y, net in low:
+            shapes.rect("met1", x - STUB / 2, y, x + STUB / 2, rise)
+            stack(shapes, x, rise, top="met3")
+            stubs.append((x, rise, net))
+        plates.insert(kdb.Box(*[int(round(v / DBU)) for v in (x0, y0, x0 + UNIT, y0 + UNIT)]))
+        xt = x0 + TOP_OFFSET
+        plates.insert(kdb.Box(*[int(round(v / DBU)) for v in
+                                (xt - 0.3, unit_top, xt + 0.3, unit_top + 2.05)]))
+
+    # dummy ring of this half
+    for column in range(-1, len(PATTERN) + 1):
+        x0 = column * COLUMN_PITCH
+        dummy(shapes, x0, dummy_y0)
+        if column in (-1, len(PATTERN)):
+            dummy(shapes, x0, y0)
+
+    # the outer dummies of the top row carry VREF up
+    vref = pick(devices, f"{pairs['A']}.xta")["nets"][2]
+    for column in (0, len(PATTERN) - 1):
+        xv = column * COLUMN_PITCH + DUMMY_OFFSET
+        shapes.rect("met3", xv - M3_STUB / 2, dummy_top, xv + M3_STUB / 2, rise)
+        stubs.append((xv, rise, vref))
+
+    # guard: all met4 of the matrix that is not a top plate or its tab
+    x_left = -COLUMN_PITCH - PLATE
+    x_right = len(PATTERN) * COLUMN_PITCH + UNIT + PLATE
+    area = kdb.Region(kdb.Box(*[int(round(v / DBU)) for v in
+                                (x_left, 0.0, x_right, dummy_top + PLATE)]))
+    guard = area - plates.sized(int(GUARD_CLEAR / DBU))
+    guard = guard.sized(-150).sized(150)
+    shapes.regions["met4"].insert(guard)
+    return stubs, rise, (x_left, x_right)
+
+
+# --------------------------------------------------------------------------
+# Channel router: one met2 track per net, met1 stubs from above, met3 from below
+# --------------------------------------------------------------------------
+
+def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, spans):
+    """order lists the tracks from the bottom up, net names with repeats for
+    guards. extents gives a track's forced x span. Returns the track heights."""
+    tracks = {}
+    for index, net in enumerate(order):
+        tracks.setdefault(net, []).append(y_bottom + index * TRACK_PITCH)
+    for stub in stubs_above + stubs_below:
+        if stub[2] not in tracks:
+            tracks[stub[2]] = [y_bottom + len(order) * TRACK_PITCH]
+            order.append(stub[2])
+
+    used, drawn = {}, {}
+    band_top = max(y for net in spans for y in tracks[net])
+    for x, y_top, net in stubs_above:
+        y = tracks[net][-1]
+        shapes.rect("met1", x - STUB / 2, y - 0.16, x + STUB / 2, y_top)
+        via1(shapes, x, y)
+        used.setdefault((net, y), []).append(x)
+    for x, y_low, net in stubs_below:
+        rows = tracks[net]
+        y_top = band_top if net in spans else rows[0]
+        for y in rows:
+            shapes.square("via2", x, y, 0.2)
+            used.setdefault((net, y), []).append(x)
+        shapes.rect("met3", x - M3_STUB / 2, y_low - 0.25, x + M3_STUB / 2, y_top + 0.25)
+
+    for net, rows in tracks.items():
+        for y in rows:
+            xs = used.get((net, y), [])
+            low, high = extents.get(net, (None, None))
+            points = xs + [v for v in (low, high) if v is not None]
+            if not points:
+                continue
+            x1, x2 = min(points) - 0.3, max(points) + 0.3
+            if net in spans:
+                x1, x2 = min(x1, spans[net][0]), max(x2, spans[net][1])
+            shapes.rect("met2", x1, y - TRACK / 2, x2, y + TRACK / 2)
+            drawn[(net, y)] = (x1, x2)
+    return tracks, drawn
+
+
+# --------------------------------------------------------------------------
+# Half of the array: one side's row, dummies, channel and switches
+# --------------------------------------------------------------------------
+
+def build_half(devices, pairs, decap, connectors):
+    shapes = Shapes()
+    stubs_below, rise, (x_left, x_right) = matrix_half(shapes, devices, pairs, COLUMN_GAP / 2)
+
+    # switch row above the channel
+    vss = pick(devices, f"{pairs['A']}.xta")["nets"][3]
+    vref = pick(devices, f"{pairs['A']}.xta")["nets"][2]
+    order = []
+    for key in ("A", "B"):
+        for which in "ab":
+            order.append(unit_nets(devices, pairs[key], which)[1])
+    top_nets = []
+    for key in ("A", "B"):
+        for which in "ab":
+            top_nets.append(unit_nets(devices, pairs[key], which)[0])
+    order.append(vref)
+    for net in top_nets:
+        order += [net, vref]
+
+    switch_nets = set()
+    row_stubs = []
+    x = x_left
+    row_y0 = None
+    # a first pass sizes the channel; tracks grow with the nets met
+    probe = Shapes()
+    for key in ("A", "B"):
+        x, more = pair_block(probe, x, 0.0, devices, pairs[key])
+        row_stubs += more
+        x += 5.0
+    x, more = nwell_group(probe, x, 0.0, [decap], decap["nets"][3])
+    row_stubs += more
+    for _, _, net in row_stubs:
+        switch_nets.add(net)
+    extra = [n for n in sorted(switch_nets) if n not in order]
+    y_bottom = rise + 1.0
+    row_y0 = y_bottom + (len(order) + len(extra)) * TRACK_PITCH + 2.5
+
+    row_stubs = []
+    x = x_left
+    for key in ("A", "B"):
+        x, more = pair_block(shapes, x, row_y0, devices, pairs[key])
+        row_stubs += more
+        x += 5.0
+    x, more = nwell_group(shapes, x, row_y0, [decap], decap["nets"][3])
+    row_stubs += more
+    row_right = x
+
+    # channel
+    extents = {net: (xc, None) for net, xc in connectors.items()}
+    span = (x_left, max(x_right, row_right))
+    spans = {net: span for net in top_nets}
+    spans[vref] = span
+    tracks, drawn = route_channel(shapes, row_stubs, stubs_below, y_bottom,
+                                  order + extra, extents, spans)
+    for net, xc in connectors.items():
+        for y in tracks.get(net, []):
+            shapes.square("via2", xc, y, 0.2)
+    return shapes, tracks, drawn
+
+
+# --------------------------------------------------------------------------
+# Top cell
+# --------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "array.gds"))
+    parser.add_argument("--png")
+    args = parser.parse_args()
+
+    subcircuits = read_subcircuits(SCHEMATIC)
+    if "array" not in subcircuits:
+        raise SystemExit(f"array.py: no subcircuit array in {SCHEMATIC.name}")
+    top = subcircuits["array"]
+    ports = top["ports"]
+    devices = flatten(subcircuits, "array", ports, "")
+    pick(devices, "xd1")
+    pick(devices, "xd2")
+
+    # side P is drawn, side N is its mirror image, so N's nets are named by
+    # the P net in the same place
+    instances = {i["name"]: i for i in top["instances"]}
+    for name in ("xpa", "xpb", "xna", "xnb"):
+        if name not in instances:
+            raise SystemExit(f"array.py: pair {name} is missing from {SCHEMATIC.name}")
+    n_name = {}
+    for p, n in (("xpa", "xna"), ("xpb", "xnb")):
+        for a, b in zip(instances[p]["nodes"], instances[n]["nodes"]):
+            n_name.setdefault(a, b)
+    side_p = {net for i in ("xpa", "xpb") for net in instances[i]["nodes"]}
+    shared = sorted(net for net in side_p if n_name.get(net) == net)
+
+    # connectors beside the matrix join the tracks that both sides share
+    x_matrix = -COLUMN_PITCH - PLATE
+    connectors = {net: x_matrix - 2.5 - k * M3_PITCH for k, net in enumerate(shared)}
+
+    shapes, tracks, drawn = build_half(devices, {"A": "xpa", "B": "xpb"}, devices["xd1"],
+                                       connectors)
+
+    layout = kdb.Layout()
+    layout.dbu = DBU
+    cell_top = layout.create_cell("array")
+    cell_half = layout.create_cell("array_side")
+    shapes.write(layout, cell_half)
+    cell_top.insert(kdb.CellInstArray(cell_half.cell_index(), kdb.Trans()))
+    cell_top.insert(kdb.CellInstArray(cell_half.cell_index(), kdb.Trans(kdb.Trans.M0)))
+
+    # connectors, and a label on every port
+    joins = Shapes()
+    for net, xc in connectors.items():
+        rows = tracks.get(net)
+        if not rows:
+            raise SystemExit(f"array.py: shared net {net} has no track")
+        y = max(rows) + 0.25
+        joins.rect("met3", xc - M3_STUB / 2, -y, xc + M3_STUB / 2, y)
+        joins.text("met3", xc, 0.0, net)
+    for net in sorted(side_p - set(connectors)):
+        rows = tracks.get(net)
+        if not rows:
+            raise SystemExit(f"array.py: port {net} has no track")
+        x1, _ = drawn[(net, rows[-1])]
+        joins.text("met2", x1 + 0.15, rows[-1], net)
+        joins.text("met2", x1 + 0.15, -rows[-1], n_name[net])
+    labelled = set(connectors) | side_p | {n_name[n] for n in side_p}
+    missing = [p for p in ports if p not in labelled]
+    if missing:
+        raise SystemExit(f"array.py: ports without a net in the layout: {missing}")
+    joins.write(layout, cell_top)
+
+    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(args.gds)
+    if args.png:
+        picture(layout, cell_top, args.png)
+
+
+if __name__ == "__main__":
+    main()
