@@ -148,7 +148,7 @@ class Shapes:
 def via1(shapes, x, y):
     shapes.square("via1", x, y, 0.15)
     shapes.rect("met1", x - STUB / 2, y - 0.16, x + STUB / 2, y + 0.16)
-    shapes.rect("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    shapes.rect("met2", x - 0.16, y - TRACK / 2, x + 0.16, y + TRACK / 2)
 
 
 def via2(shapes, x, y):
@@ -197,12 +197,12 @@ def mosfet(shapes, x0, y0, w, l, nets):
     # gate contact
     xc = x0 + l / 2
     half = max(l, 0.27) / 2
-    shapes.rect("poly", xc - half, y0 - 0.48, xc + half, y0 - 0.15)
-    shapes.rect("licon", xc - 0.085, y0 - 0.40, xc + 0.085, y0 - 0.23)
-    shapes.rect("npc", xc - 0.185, y0 - 0.50, xc + 0.185, y0 - 0.13)
-    shapes.rect("li", xc - 0.085, y0 - 0.485, xc + 0.085, y0 - 0.145)
-    shapes.rect("mcon", xc - 0.085, y0 - 0.40, xc + 0.085, y0 - 0.23)
-    stubs = [(xc, y0 - 0.17, gate)]
+    shapes.rect("poly", xc - half, y0 - 0.50, xc + half, y0 - 0.15)
+    shapes.rect("licon", xc - 0.085, y0 - 0.42, xc + 0.085, y0 - 0.25)
+    shapes.rect("npc", xc - 0.185, y0 - 0.52, xc + 0.185, y0 - 0.15)
+    shapes.rect("li", xc - 0.085, y0 - 0.505, xc + 0.085, y0 - 0.165)
+    shapes.rect("mcon", xc - 0.085, y0 - 0.42, xc + 0.085, y0 - 0.25)
+    stubs = [(xc, y0 - 0.19, gate)]
 
     # source and drain contacts
     for xl, net in ((x0 - GATE_TO_LICON - 0.17, source), (x0 + l + GATE_TO_LICON, drain)):
@@ -288,9 +288,18 @@ def nwell_group(shapes, x, y0, devices, bulk):
     mid = x + 0.5 + 0.25
     shapes.rect("nsdm", x - 0.125, y0 - 0.125, mid, y0 + min(height, 2.0) + 0.125)
     end, more = device_row(shapes, mid + 0.25, y0, devices)
-    shapes.rect("psdm", mid, y0 - 0.125, end + 0.125, y0 + height + 0.125)
+    stubs += more
+
+    # a second tap keeps every p-diffusion within 15 um of one
+    if end - x > 12.0:
+        shapes.rect("psdm", mid, y0 - 0.125, end + 0.25, y0 + height + 0.125)
+        stubs.append(tap(shapes, end + 0.5, y0, min(height, 2.0), bulk))
+        shapes.rect("nsdm", end + 0.25, y0 - 0.125, end + 1.125, y0 + min(height, 2.0) + 0.125)
+        end += 1.0
+    else:
+        shapes.rect("psdm", mid, y0 - 0.125, end + 0.125, y0 + height + 0.125)
     shapes.rect("nwell", x - 0.2, y0 - 0.7, end + 0.2, y0 + height + 0.2)
-    return end + 0.2, stubs + more
+    return end + 0.2, stubs
 
 
 def deep_well_group(shapes, x, y0, pfets, wells, ring_net):
@@ -379,15 +388,15 @@ def boot_block(shapes, x, y0, devices, prefix, reverse):
         lambda x: deep_well_group(shapes, x, y0, group(BOOT["vdd_well"]),
                                   [(group(BOOT["bottom_well"]), bulk("xmj")),
                                    (group(BOOT["mid_well"]), bulk("xgc"))], bulk("xtp")),
-        lambda x: substrate_group(shapes, x + 1.5, y0, group(BOOT["substrate"]), bulk("xtn")),
-        lambda x: nwell_group(shapes, x + 3.0, y0, group(BOOT["top_well"]), bulk("xbt")),
-        lambda x: mim_group(shapes, x + 1.5, y0, pick(devices, f"{prefix}.{BOOT['capacitor']}")),
+        lambda x: substrate_group(shapes, x, y0, group(BOOT["substrate"]), bulk("xtn")),
+        lambda x: nwell_group(shapes, x, y0, group(BOOT["top_well"]), bulk("xbt")),
+        lambda x: mim_group(shapes, x, y0, pick(devices, f"{prefix}.{BOOT['capacitor']}")),
     ]
     if reverse:
         steps.reverse()
     stubs = []
-    for step in steps:
-        x, more = step(x)
+    for index, step in enumerate(steps):
+        x, more = step(x + (3.0 if index else 0.0))
         stubs += more
     return x, stubs
 
