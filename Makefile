@@ -12,6 +12,7 @@ all: cosim seqpower model
 include mk/rtl.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/layout.mk
 
 # --------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner
@@ -28,7 +29,7 @@ run: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
 
 check: test signoff

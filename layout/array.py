@@ -424,9 +424,10 @@ def pair_block(shapes, x, y0, devices, prefix):
 # --------------------------------------------------------------------------
 
 # Sub-unit order along one row, mirror-symmetric so that each unit's four
-# sub-units have their centroid at the row centre.
-PATTERN = ["Aa", "Ab", "Ba", "Bb", "Ab", "Aa", "Bb", "Ba",
-           "Ba", "Bb", "Aa", "Ab", "Bb", "Ba", "Ab", "Aa"]
+# sub-units have their centroid at the row centre. Pairs A and B alternate,
+# so a Ca never sits beside the Cb of its own pair.
+PATTERN = ["Aa", "Ba", "Ab", "Bb", "Ab", "Bb", "Aa", "Ba",
+           "Ba", "Aa", "Bb", "Ab", "Bb", "Ab", "Ba", "Aa"]
 COLUMN_PITCH = UNIT + COLUMN_GAP
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
@@ -565,6 +566,9 @@ def build_half(devices, pairs, decap, connectors):
     # switch row above the channel
     vss = pick(devices, f"{pairs['A']}.xta")["nets"][3]
     vref = pick(devices, f"{pairs['A']}.xta")["nets"][2]
+    # channel from the matrix up: other nets, bottom plates, then the top
+    # plates between VREF guards next to the switches, so the switch stubs
+    # on the top plates stay short
     order = []
     for key in ("A", "B"):
         for which in "ab":
@@ -592,6 +596,8 @@ def build_half(devices, pairs, decap, connectors):
     for _, _, net in row_stubs:
         switch_nets.add(net)
     extra = [n for n in sorted(switch_nets) if n not in order]
+    order = extra + order
+    extra = []
     y_bottom = rise + 1.0
     row_y0 = y_bottom + (len(order) + len(extra)) * TRACK_PITCH + 2.5
 
@@ -625,7 +631,7 @@ def build_half(devices, pairs, decap, connectors):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "array.gds"))
-    parser.add_argument("--png")
+    parser.add_argument("--png", help="also write a picture of the layout")
     args = parser.parse_args()
 
     subcircuits = read_subcircuits(SCHEMATIC)
@@ -690,7 +696,27 @@ def main():
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
     if args.png:
-        picture(layout, cell_top, args.png)
+        picture(args.gds, args.png)
+
+
+# --------------------------------------------------------------------------
+# Picture
+# --------------------------------------------------------------------------
+
+def picture(gds, png, width=600):
+    import os
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    properties = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
+        "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if properties.is_file():
+        view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    view.save_image(str(png), width, int(width * box.height() / box.width()))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,135 @@
+# ============================================================================
+# extraction.py  top-plate coupling and imbalance of the drawn array
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+PAIRS = ("pa", "pb", "na", "nb")
+C_AB_MAX_FF = 0.05
+IMBALANCE_MAX_FF = 0.15
+
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+def spice_value(text):
+    word = text.lower()
+    try:
+        return float(word)
+    except ValueError:
+        pass
+    if word[-1:] in SUFFIX:
+        try:
+            return float(word[:-1]) * SUFFIX[word[-1]]
+        except ValueError:
+            pass
+    raise ExtractionError(f"not a capacitance: {text!r}")
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def read_netlist(path):
+    """Capacitors (a, b, farad) and the set of every net of a flat netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"no extracted netlist at {path}")
+    capacitors, nets = [], set()
+    lines = path.read_text().splitlines()
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind == "c":
+            if len(words) < 4:
+                raise ExtractionError(f"{path.name}:{number}: short capacitor line")
+            value = spice_value(words[3])
+            if not math.isfinite(value) or value < 0:
+                raise ExtractionError(f"{path.name}:{number}: capacitance {words[3]}")
+            capacitors.append((words[1], words[2], value))
+            nets.update(words[1:3])
+        elif kind == "x":
+            nets.update(w for w in words[1:] if "=" not in w)
+        elif words[0].lower() == ".subckt":
+            nets.update(words[2:])
+    if not capacitors:
+        raise ExtractionError(f"{path.name} holds no parasitic capacitor")
+    return capacitors, nets
+
+
+def coupling(capacitors, a, b):
+    values = [c for x, y, c in capacitors if {x, y} == {a, b}]
+    if not values:
+        raise ExtractionError(f"no capacitor between {a} and {b}")
+    return sum(values)
+
+
+def total(capacitors, net):
+    values = [c for x, y, c in capacitors if (x == net) != (y == net)]
+    if not values:
+        raise ExtractionError(f"no capacitor on {net}")
+    return sum(values)
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def pair_figures(capacitors, nets, pair):
+    """C_ab, Cpa and Cpb of one pair, in fF."""
+    top_a, top_b = f"x{pair}_ca_top", f"x{pair}_cb_top"
+    for net in (top_a, top_b):
+        if net not in nets:
+            raise ExtractionError(f"net {net} is not in the netlist")
+    c_ab = coupling(capacitors, top_a, top_b) * 1e15
+    c_pa = total(capacitors, top_a) * 1e15
+    c_pb = total(capacitors, top_b) * 1e15
+    return {"c_ab": c_ab, "c_pa": c_pa, "c_pb": c_pb, "imbalance": c_pa - c_pb}
+
+
+def report(path):
+    capacitors, nets = read_netlist(path)
+    return {pair: pair_figures(capacitors, nets, pair) for pair in PAIRS}
+
+
+def worst(figures, key):
+    """The pair with the largest magnitude of one figure."""
+    if not figures:
+        raise ExtractionError("no pair to pick from")
+    pair = max(figures, key=lambda p: abs(figures[p][key]))
+    return pair, figures[pair][key]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else "build/extracted/array.spice"
+    try:
+        figures = report(path)
+    except ExtractionError as error:
+        print(f"extraction: {error}", file=sys.stderr)
+        return 1
+
+    print(f"Top-plate figures of {path} (fF), bounds C_ab < {C_AB_MAX_FF} "
+          f"and |Cpa - Cpb| < {IMBALANCE_MAX_FF}")
+    print(f"{'pair':<6}{'C_ab':>10}{'Cpa':>10}{'Cpb':>10}{'Cpa-Cpb':>10}")
+    for pair, row in figures.items():
+        print(f"{pair:<6}{row['c_ab']:>10.4f}{row['c_pa']:>10.3f}{row['c_pb']:>10.3f}"
+              f"{row['imbalance']:>10.4f}")
+    pair, value = worst(figures, "c_ab")
+    verdict = "met" if value < C_AB_MAX_FF else "missed"
+    print(f"c_ab_ff = {value:.4f}  ({pair}, {verdict})")
+    pair, value = worst(figures, "imbalance")
+    verdict = "met" if abs(value) < IMBALANCE_MAX_FF else "missed"
+    print(f"imbalance_ff = {value:.4f}  ({pair}, {verdict})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
