@@ -19,3 +19,9 @@ The DRC report below comes from OpenROAD 26Q2 on this machine. It is the detaile
 | File | Written by | Violations |
 |---|---|---|
 | drc_moved_cell.rpt | `drt::check_drc -output_file` | 4 (one short, one metal spacing and two minimum areas, all on li1) |
+
+The extracted netlist below is written by hand in the form that `signoff extract` leaves for the drawn array, a flat subcircuit whose nets carry Magic's flattened names (x1/n becomes x1_n). Its capacitances are chosen so that every top-plate figure has a known answer.
+
+| File | Written by | Pair figures |
+|---|---|---|
+| extracted_array.spice | hand | pa: C_ab 0.30 fF, Cpa - Cpb +0.20 fF; nb: C_ab 0.12 fF, Cpa - Cpb -0.45 fF; pb and na: C_ab 0.01 fF, balanced |
