@@ -103,7 +103,7 @@ def flatten(subcircuits, name, nets, prefix):
             devices.update(flatten(subcircuits, inst["model"],
                                    [net(n) for n in inst["nodes"]], path + "."))
         elif inst["model"].startswith("sky130_fd_pr__"):
-            devices[path] = {"model": inst["model"],
+            devices[path] = {"name": path, "model": inst["model"],
                              "nets": [net(n) for n in inst["nodes"]],
                              "w": inst["params"]["w"], "l": inst["params"]["l"]}
         else:
@@ -188,10 +188,13 @@ def contact_column(shapes, x1, x2, y1, y2, pitch, layer, side=0.17):
     return start, start + span
 
 
-def mosfet(shapes, x0, y0, w, l, nets):
-    """One finger with its gate contact below the channel. Returns the stubs
-    (x, top of stub, net) of source, gate and drain, all running down."""
+def mosfet(shapes, x0, y0, w, l, nets, mirror=False):
+    """One finger with its gate contact below the channel, source on the left
+    unless mirrored. Returns the stubs (x, top of stub, net) of its
+    terminals, all running down."""
     drain, gate, source = nets[0], nets[1], nets[2]
+    if mirror:
+        drain, source = source, drain
     shapes.rect("diff", x0 - SD, y0, x0 + l + SD, y0 + w)
     shapes.rect("poly", x0, y0 - 0.15, x0 + l, y0 + w + 0.13)
 
@@ -265,7 +268,8 @@ def device_row(shapes, x, y0, devices, spacing=0.4):
     stubs = []
     for device in devices:
         x += SD
-        stubs += mosfet(shapes, x, y0, device["w"], device["l"], device["nets"])
+        stubs += mosfet(shapes, x, y0, device["w"], device["l"], device["nets"],
+                        device.get("mirror", False))
         x += device["l"] + SD + spacing
     return x - spacing, stubs
 
@@ -403,7 +407,14 @@ def boot_block(shapes, x, y0, devices, prefix, reverse):
 
 
 def pair_block(shapes, x, y0, devices, prefix):
-    group = lambda names: [pick(devices, f"{prefix}.{n}") for n in names]
+    def group(names, mirrored=()):
+        chosen = []
+        for name in names:
+            device = dict(pick(devices, f"{prefix}.{name}"))
+            device["mirror"] = name in mirrored
+            chosen.append(device)
+        return chosen
+
     vss = pick(devices, f"{prefix}.xta")["nets"][3]
     vdd = pick(devices, f"{prefix}.xoap")["nets"][3]
     stubs = []
@@ -411,9 +422,11 @@ def pair_block(shapes, x, y0, devices, prefix):
     stubs += more
     x, more = substrate_group(shapes, x + 1.5, y0, group(PAIR_A_SIDE), vss)
     stubs += more
-    x, more = nwell_group(shapes, x + 1.0, y0, group(PAIR_PFETS), vdd)
+    # the Cb side mirrors the Ca side, and the output pfets face each other
+    # with their shared source
+    x, more = nwell_group(shapes, x + 1.0, y0, group(PAIR_PFETS, PAIR_PFETS[:1]), vdd)
     stubs += more
-    x, more = substrate_group(shapes, x + 1.0, y0, group(PAIR_B_SIDE), vss)
+    x, more = substrate_group(shapes, x + 1.0, y0, group(PAIR_B_SIDE, PAIR_B_SIDE), vss)
     stubs += more
     x, more = boot_block(shapes, x + 1.5, y0, devices, f"{prefix}.xrep", reverse=True)
     stubs += more
@@ -505,7 +518,7 @@ def matrix_half(shapes, devices, pairs, y0):
     x_right = len(PATTERN) * COLUMN_PITCH + UNIT + PLATE
     area = kdb.Region(kdb.Box(*[int(round(v / DBU)) for v in
                                 (x_left, 0.0, x_right, dummy_top + PLATE)]))
-    guard = area - plates.sized(int(GUARD_CLEAR / DBU))
+    guard = area - plates.sized(round(GUARD_CLEAR / DBU))
     guard = guard.sized(-150).sized(150)
     shapes.regions["met4"].insert(guard)
     return stubs, rise, (x_left, x_right)
@@ -515,31 +528,138 @@ def matrix_half(shapes, devices, pairs, y0):
 # Channel router: one met2 track per net, met1 stubs from above, met3 from below
 # --------------------------------------------------------------------------
 
-def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, spans):
+def box(x1, y1, x2, y2):
+    return kdb.Box(*[int(round(snap(v) / DBU)) for v in (x1, y1, x2, y2)])
+
+
+def aside(x, net, stubs, descents, jogs):
+    """Where a top-plate stub descends, and the level of its jog: in place,
+    unless another top plate is within 2.5 um (1.5 um where there is no
+    room). stubs are those not placed yet. A jog never crosses a foreign top
+    plate's stub, a jog on its level or another stub's via stack; where no
+    move is clear, the stub stays and its neighbour moves."""
+    def foreign(xd, distance):
+        near = [n for sx, _, n in stubs if sx != x and abs(sx - xd) < distance]
+        near += [n for dx, n in descents if abs(dx - xd) < distance]
+        return any(n != net for n in near)
+
+    if not foreign(x, 2.5):
+        return x, None
+
+    # move away from the nearest foreign top plate first
+    others = [(abs(sx - x), sx) for sx, _, n in stubs if n != net and sx != x]
+    others += [(abs(dx - x), dx) for dx, n in descents if n != net]
+    side = 1 if min(others)[1] < x else -1
+    for distance in (2.5, 1.5):
+        for step in range(16):
+            for xd in (x + side * (distance + 0.5 * step), x - side * (distance + 0.5 * step)):
+                low, high = min(x, xd) - 0.5, max(x, xd) + 0.5
+                if foreign(xd, distance):
+                    continue
+                if any(abs(sx - xd) < 0.9 for sx, _, _ in stubs if sx != x):
+                    continue
+                if any(abs(dx - xd) < 0.9 for dx, _ in descents):
+                    continue
+                if any(low < sx < high for sx, _, n in stubs if n != net):
+                    continue
+                for level in (0, 1):
+                    if not any(low <= b and a <= high for a, b, on in jogs if on == level):
+                        return xd, level
+    return x, None
+
+
+def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, spans, y_stack):
     """order lists the tracks from the bottom up, net names with repeats for
-    guards. extents gives a track's forced x span. Returns the track heights."""
+    guards and None for a free slot. extents gives a track's forced x span,
+    spans the full-width nets of the shielded band. Returns the track heights
+    and the drawn tracks."""
     tracks = {}
     for index, net in enumerate(order):
-        tracks.setdefault(net, []).append(y_bottom + index * TRACK_PITCH)
+        if net is not None:
+            tracks.setdefault(net, []).append(y_bottom + index * TRACK_PITCH)
     for stub in stubs_above + stubs_below:
         if stub[2] not in tracks:
-            tracks[stub[2]] = [y_bottom + len(order) * TRACK_PITCH]
-            order.append(stub[2])
+            raise SystemExit(f"array.py: net {stub[2]} has no track")
+
+    vref = next(net for net in spans if len(tracks[net]) > 1)
+    band = [y for net in spans for y in tracks[net]]
+    band_low, band_top = min(band), max(band)
+    plane_low = band_low - 0.35
+    plane_high = band_top + 0.5
+    x_low = min(v[0] for v in spans.values())
+    x_high = max(v[1] for v in spans.values())
+    holes = kdb.Region()
+
+    risers = kdb.Region()
+
+    def riser(x1, y1, x2, y2):
+        shapes.rect("met4", x1, y1, x2, y2)
+        risers.insert(box(x1, y1, x2, y2))
+
+    def drop(x, y):
+        riser(x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        shapes.square("via3", x, y, 0.2)
+        shapes.square("met3", x, y, ISLAND)
+        shapes.square("via2", x, y, 0.2)
+        holes.insert(box(x - 0.65, y - 0.65, x + 0.65, y + 0.65))
 
     used, drawn = {}, {}
-    band_top = max(y for net in spans for y in tracks[net])
+    shielded = [stub for stub in stubs_above if stub[2] in spans and stub[2] != vref]
+    shielded.sort()
+    # the matrix stubs rise on met4 through the band as well
+    descents = [(x, net) for x, _, net in stubs_below if net in spans and net != vref]
+    jogs = []
+    for k, (x, y_top, net) in enumerate(shielded):
+        # Top-plate stubs from the switches cross the channel on met4 above
+        # the VREF plane, staggered so their pads clear. A stub that would
+        # descend within 2.5 um of another top plate's (the join switch's
+        # source and drain) is first moved aside on met2.
+        y = tracks[net][-1]
+        ys = y_stack - 0.9 * (k % 2)
+        xd, level = aside(x, net, shielded[k + 1:], descents, jogs)
+        if level is None:
+            shapes.rect("met1", x - STUB / 2, ys - 0.16, x + STUB / 2, y_top)
+            stack(shapes, x, ys)
+        else:
+            y_jog = y_stack + 0.7 + 0.45 * level
+            shapes.rect("met1", x - STUB / 2, y_jog - 0.16, x + STUB / 2, y_top)
+            via1(shapes, x, y_jog)
+            shapes.rect("met2", x - 0.16, y_jog - TRACK / 2, xd + 0.15, y_jog + TRACK / 2)
+            shapes.rect("met2", xd - 0.15, ys, xd + 0.15, y_jog + TRACK / 2)
+            stack(shapes, xd, ys, bottom="met2")
+        # drops of one net closer than their pads need are bridged
+        for other, other_net in descents:
+            if other_net == net and abs(other - xd) < 0.9:
+                riser(min(other, xd) - 0.3, y - 0.3, max(other, xd) + 0.3, y + 0.3)
+        descents.append((xd, net))
+        jogs.append((min(x, xd) - 0.5, max(x, xd) + 0.5, level))
+        riser(xd - 0.3, ys - 0.3, xd + 0.3, ys + 0.3)
+        riser(xd - 0.15, y - 0.3, xd + 0.15, ys)
+        drop(xd, y)
+        used.setdefault((net, y), []).append(xd)
     for x, y_top, net in stubs_above:
+        if (x, y_top, net) in shielded:
+            continue
         y = tracks[net][-1]
         shapes.rect("met1", x - STUB / 2, y - 0.16, x + STUB / 2, y_top)
         via1(shapes, x, y)
         used.setdefault((net, y), []).append(x)
     for x, y_low, net in stubs_below:
         rows = tracks[net]
-        y_top = band_top if net in spans else rows[0]
-        for y in rows:
-            shapes.square("via2", x, y, 0.2)
-            used.setdefault((net, y), []).append(x)
-        shapes.rect("met3", x - M3_STUB / 2, y_low - 0.25, x + M3_STUB / 2, y_top + 0.25)
+        if net == vref:
+            shapes.rect("met3", x - M3_STUB / 2, y_low - 0.25, x + M3_STUB / 2, plane_low + 0.3)
+        elif net in spans:
+            y_turn = plane_low - 0.6
+            shapes.rect("met3", x - M3_STUB / 2, y_low - 0.25, x + M3_STUB / 2, y_turn + 0.25)
+            shapes.square("via3", x, y_turn, 0.2)
+            riser(x - 0.3, y_turn - 0.3, x + 0.3, y_turn + 0.3)
+            riser(x - 0.15, y_turn, x + 0.15, band_top + 0.3)
+            drop(x, rows[0])
+            used.setdefault((net, rows[0]), []).append(x)
+        else:
+            shapes.square("via2", x, rows[0], 0.2)
+            used.setdefault((net, rows[0]), []).append(x)
+            shapes.rect("met3", x - M3_STUB / 2, y_low - 0.25, x + M3_STUB / 2, rows[0] + 0.25)
 
     for net, rows in tracks.items():
         for y in rows:
@@ -553,7 +673,35 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
                 x1, x2 = min(x1, spans[net][0]), max(x2, spans[net][1])
             shapes.rect("met2", x1, y - TRACK / 2, x2, y + TRACK / 2)
             drawn[(net, y)] = (x1, x2)
-    return tracks, drawn
+
+    # VREF plane over the band, tied to the guard tracks
+    plane = kdb.Region(box(x_low, plane_low, x_high, plane_high)) - holes
+    plane = plane.sized(-150).sized(150)
+    shapes.regions["met3"].insert(plane)
+    for y in tracks[vref]:
+        if not band_low <= y <= band_top:
+            continue
+        x = x_low + 1.0
+        while x < x_high - 1.0:
+            if not holes.interacting(kdb.Region(box(x - 0.5, y - 0.5, x + 0.5, y + 0.5))):
+                shapes.square("via2", x, y, 0.2)
+            x += 2.0
+
+    # VREF met4 between the risers, so that they see only the guard beside
+    # them, since Magic's met4 sidewall term reaches across the whole band
+    fill = kdb.Region(box(x_low, plane_low - 1.0, x_high, y_stack + 0.5))
+    fill -= risers.sized(round(0.45 / DBU))
+    fill = fill.sized(-150).sized(150)
+    shapes.regions["met4"].insert(fill)
+    landing = (fill.sized(-250) & plane.sized(-250))
+    cuts = kdb.Region()
+    x = x_low + 1.0
+    while x < x_high - 1.0:
+        for y in (band_low, (band_low + band_top) / 2, band_top):
+            cuts.insert(box(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+        x += 2.0
+    shapes.regions["via3"].insert(cuts.inside(landing))
+    return tracks, drawn, plane_high
 
 
 # --------------------------------------------------------------------------
@@ -597,10 +745,10 @@ def build_half(devices, pairs, decap, connectors):
     for _, _, net in row_stubs:
         switch_nets.add(net)
     extra = [n for n in sorted(switch_nets) if n not in order]
-    order = extra + order
-    extra = []
+    order = extra + [None] + order[:4] + [None, None] + order[4:]
     y_bottom = rise + 1.0
-    row_y0 = y_bottom + (len(order) + len(extra)) * TRACK_PITCH + 2.5
+    y_stack = y_bottom + (len(order) - 1) * TRACK_PITCH + 2.1
+    row_y0 = y_stack + 1.8
 
     row_stubs = []
     x = x_left
@@ -617,8 +765,8 @@ def build_half(devices, pairs, decap, connectors):
     span = (x_left, max(x_right, row_right))
     spans = {net: span for net in top_nets}
     spans[vref] = span
-    tracks, drawn = route_channel(shapes, row_stubs, stubs_below, y_bottom,
-                                  order + extra, extents, spans)
+    tracks, drawn, _ = route_channel(shapes, row_stubs, stubs_below, y_bottom,
+                                     order, extents, spans, y_stack)
     for net, xc in connectors.items():
         for y in tracks.get(net, []):
             shapes.square("via2", xc, y, 0.2)
