@@ -443,6 +443,12 @@ def pair_block(shapes, x, y0, devices, prefix):
 PATTERN = ["Aa", "Ba", "Ab", "Bb", "Ab", "Bb", "Aa", "Ba",
            "Ba", "Aa", "Bb", "Ab", "Bb", "Ab", "Ba", "Aa"]
 COLUMN_PITCH = UNIT + COLUMN_GAP
+
+# Track trim of each pair in um, positive on Ca. It balances the top plates'
+# wiring, which differs because Cb alone carries the replica bootstrap. The
+# lengths come from the extraction (make array-report) and must be set again
+# when the switches or the routing change.
+TRIM_UM = {"A": 20.5, "B": 13.5}
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 
@@ -692,15 +698,20 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
     fill = kdb.Region(box(x_low, plane_low - 1.0, x_high, y_stack + 0.5))
     fill -= risers.sized(round(0.45 / DBU))
     fill = fill.sized(-150).sized(150)
-    shapes.regions["met4"].insert(fill)
     landing = (fill.sized(-250) & plane.sized(-250))
     cuts = kdb.Region()
-    x = x_low + 1.0
-    while x < x_high - 1.0:
-        for y in (band_low, (band_low + band_top) / 2, band_top):
+    x = x_low + 0.5
+    while x < x_high - 0.5:
+        y = band_low
+        while y < band_top + 0.1:
             cuts.insert(box(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-        x += 2.0
-    shapes.regions["via3"].insert(cuts.inside(landing))
+            y += 0.9
+        x += 1.0
+    cuts = cuts.inside(landing)
+
+    # pieces of fill that no cut reaches would float, so they are left out
+    shapes.regions["met4"].insert(fill.interacting(cuts))
+    shapes.regions["via3"].insert(cuts)
     return tracks, drawn, plane_high
 
 
@@ -767,6 +778,15 @@ def build_half(devices, pairs, decap, connectors):
     spans[vref] = span
     tracks, drawn, _ = route_channel(shapes, row_stubs, stubs_below, y_bottom,
                                      order, extents, spans, y_stack)
+
+    # trim: the lighter top plate's track runs on past the band between its
+    # two VREF guards
+    for key, length in TRIM_UM.items():
+        top_a = unit_nets(devices, pairs[key], "a")[0]
+        top_b = unit_nets(devices, pairs[key], "b")[0]
+        y = tracks[top_a if length > 0 else top_b][0]
+        for row in (y - TRACK_PITCH, y, y + TRACK_PITCH):
+            shapes.rect("met2", span[1] - 0.3, row - TRACK / 2, span[1] + abs(length), row + TRACK / 2)
     for net, xc in connectors.items():
         for y in tracks.get(net, []):
             shapes.square("via2", xc, y, 0.2)
