@@ -208,12 +208,19 @@ def mosfet(shapes, x0, y0, w, l, nets, mirror=False):
     shapes.rect("mcon", xc - 0.085, y0 - 0.42, xc + 0.085, y0 - 0.25)
     stubs = [(xc, y0 - 0.19, gate)]
 
-    # source and drain contacts
+    # Source and drain contacts. A narrow finger takes its li down below the
+    # channel to the mcon, so that no met1 runs over it, which keeps the
+    # source and drain of the join switch apart.
     for xl, net in ((x0 - GATE_TO_LICON - 0.17, source), (x0 + l + GATE_TO_LICON, drain)):
         low, high = contact_column(shapes, xl, xl + 0.17, y0 + 0.06, y0 + w - 0.06, 0.34, "licon")
-        shapes.rect("li", xl, low - 0.08, xl + 0.17, high + 0.08)
-        low, high = contact_column(shapes, xl, xl + 0.17, low - 0.08, high + 0.08, 0.36, "mcon")
-        stubs.append((xl + 0.085, high + 0.06, net))
+        if w < 0.5:
+            shapes.rect("li", xl, y0 - 0.53, xl + 0.17, high + 0.08)
+            shapes.rect("mcon", xl, y0 - 0.45, xl + 0.17, y0 - 0.28)
+            stubs.append((xl + 0.085, y0 - 0.22, net))
+        else:
+            shapes.rect("li", xl, low - 0.08, xl + 0.17, high + 0.08)
+            low, high = contact_column(shapes, xl, xl + 0.17, low - 0.08, high + 0.08, 0.36, "mcon")
+            stubs.append((xl + 0.085, high + 0.06, net))
     return stubs
 
 
@@ -448,7 +455,7 @@ COLUMN_PITCH = UNIT + COLUMN_GAP
 # wiring, which differs because Cb alone carries the replica bootstrap. The
 # lengths come from the extraction (make array-report) and must be set again
 # when the switches or the routing change.
-TRIM_UM = {"A": 20.5, "B": 13.5}
+TRIM_UM = {"A": 19.35, "B": 12.6}
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 
@@ -538,7 +545,7 @@ def box(x1, y1, x2, y2):
     return kdb.Box(*[int(round(snap(v) / DBU)) for v in (x1, y1, x2, y2)])
 
 
-def aside(x, net, stubs, descents, jogs):
+def aside(x, net, stubs, descents, jogs, placed=()):
     """Where a top-plate stub descends, and the level of its jog: in place,
     unless another top plate is within 2.5 um (1.5 um where there is no
     room). stubs are those not placed yet. A jog never crosses a foreign top
@@ -549,11 +556,15 @@ def aside(x, net, stubs, descents, jogs):
         near += [n for dx, n in descents if abs(dx - xd) < distance]
         return any(n != net for n in near)
 
-    if not foreign(x, 2.5):
+    # a strip beside a foreign one (the join switch) always jogs off at once
+    strips = [sx for sx, _, n in stubs if n != net and sx != x]
+    strips += [px for px, n in placed if n != net]
+    beside = any(abs(sx - x) < 1.0 for sx in strips)
+    if not beside and not foreign(x, 2.5):
         return x, None
 
     # move away from the nearest foreign top plate first
-    others = [(abs(sx - x), sx) for sx, _, n in stubs if n != net and sx != x]
+    others = [(abs(sx - x), sx) for sx in strips]
     others += [(abs(dx - x), dx) for dx, n in descents if n != net]
     side = 1 if min(others)[1] < x else -1
     for distance in (2.5, 1.5):
@@ -622,12 +633,13 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
         # source and drain) is first moved aside on met2.
         y = tracks[net][-1]
         ys = y_stack - 0.9 * (k % 2)
-        xd, level = aside(x, net, shielded[k + 1:], descents, jogs)
+        xd, level = aside(x, net, shielded[k + 1:], descents, jogs,
+                          [(sx, sn) for sx, _, sn in shielded[:k]])
         if level is None:
             shapes.rect("met1", x - STUB / 2, ys - 0.16, x + STUB / 2, y_top)
             stack(shapes, x, ys)
         else:
-            y_jog = y_stack + 0.7 + 0.45 * level
+            y_jog = y_stack + 0.95 - 0.45 * level
             shapes.rect("met1", x - STUB / 2, y_jog - 0.16, x + STUB / 2, y_top)
             via1(shapes, x, y_jog)
             shapes.rect("met2", x - 0.16, y_jog - TRACK / 2, xd + 0.15, y_jog + TRACK / 2)
