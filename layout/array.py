@@ -541,12 +541,33 @@ def matrix_half(shapes, devices, pairs, y0):
 # Channel router: one met2 track per net, met1 stubs from above, met3 from below
 # --------------------------------------------------------------------------
 
+# The bootstrap's own nodes stay in a band under the row, each track no
+# longer than its block, since every fF on the gate node costs gate drive.
+LOCAL = ("gate", "boot_bottom", "boot_top", "x", "mid")
+
+
+def local(net):
+    return any(f".{block}." in net for block in ("xjoin", "xrep")) and \
+        net.rsplit(".", 1)[1] in LOCAL
+
+
+def route_local(shapes, stubs, y_base):
+    spans = {}
+    for x, y_top, net in stubs:
+        y = y_base + LOCAL.index(net.rsplit(".", 1)[1]) * TRACK_PITCH
+        shapes.rect("met1", x - STUB / 2, y - 0.16, x + STUB / 2, y_top)
+        via1(shapes, x, y)
+        spans.setdefault((net, y), []).append(x)
+    for (net, y), xs in spans.items():
+        shapes.rect("met2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+
+
 def box(x1, y1, x2, y2):
     return kdb.Box(*[int(round(snap(v) / DBU)) for v in (x1, y1, x2, y2)])
 
 
-def aside(x, net, stubs, descents, jogs, placed=()):
-    """Where a top-plate stub descends, and the level of its jog: in place,
+def aside(x, net, stubs, descents, jogs, level, placed=()):
+    """Where a top-plate stub descends, given the level of its jog: in place,
     unless another top plate is within 2.5 um (1.5 um where there is no
     room). stubs are those not placed yet. A jog never crosses a foreign top
     plate's stub, a jog on its level or another stub's via stack; where no
@@ -561,7 +582,7 @@ def aside(x, net, stubs, descents, jogs, placed=()):
     strips += [px for px, n in placed if n != net]
     beside = any(abs(sx - x) < 1.0 for sx in strips)
     if not beside and not foreign(x, 2.5):
-        return x, None
+        return x
 
     # move away from the nearest foreign top plate first
     others = [(abs(sx - x), sx) for sx in strips]
@@ -579,13 +600,14 @@ def aside(x, net, stubs, descents, jogs, placed=()):
                     continue
                 if any(low < sx < high for sx, _, n in stubs if n != net):
                     continue
-                for level in (0, 1):
-                    if not any(low <= b and a <= high for a, b, on in jogs if on == level):
-                        return xd, level
-    return x, None
+                if any(low <= b and a <= high for a, b, on, _ in jogs if on == level):
+                    continue
+                return xd
+    return x
 
 
-def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, spans, y_stack):
+def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, spans, y_stack,
+                  y_top_jog):
     """order lists the tracks from the bottom up, net names with repeats for
     guards and None for a free slot. extents gives a track's forced x span,
     spans the full-width nets of the shielded band. Returns the track heights
@@ -630,27 +652,26 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
         # Top-plate stubs from the switches cross the channel on met4 above
         # the VREF plane, staggered so their pads clear. A stub that would
         # descend within 2.5 um of another top plate's (the join switch's
-        # source and drain) is first moved aside on met2.
+        # source and drain) is first moved aside on met3. Both happen just
+        # under the row, so the risers run between VREF fill all the way.
         y = tracks[net][-1]
-        ys = y_stack - 0.9 * (k % 2)
-        xd, level = aside(x, net, shielded[k + 1:], descents, jogs,
-                          [(sx, sn) for sx, _, sn in shielded[:k]])
-        if level is None:
-            shapes.rect("met1", x - STUB / 2, ys - 0.16, x + STUB / 2, y_top)
+        level = k % 2
+        ys = y_top_jog - 0.9 * level
+        xd = aside(x, net, shielded[k + 1:], descents, jogs, level,
+                   [(sx, sn) for sx, _, sn in shielded[:k]])
+        shapes.rect("met1", x - STUB / 2, ys - 0.16, x + STUB / 2, y_top)
+        if xd == x:
             stack(shapes, x, ys)
         else:
-            y_jog = y_stack + 0.95 - 0.45 * level
-            shapes.rect("met1", x - STUB / 2, y_jog - 0.16, x + STUB / 2, y_top)
-            via1(shapes, x, y_jog)
-            shapes.rect("met2", x - 0.16, y_jog - TRACK / 2, xd + 0.15, y_jog + TRACK / 2)
-            shapes.rect("met2", xd - 0.15, ys, xd + 0.15, y_jog + TRACK / 2)
-            stack(shapes, xd, ys, bottom="met2")
+            stack(shapes, x, ys, top="met3")
+            shapes.rect("met3", min(x, xd) - 0.17, ys - 0.17, max(x, xd) + 0.17, ys + 0.17)
+            stack(shapes, xd, ys, bottom="met3")
         # drops of one net closer than their pads need are bridged
         for other, other_net in descents:
             if other_net == net and abs(other - xd) < 0.9:
                 riser(min(other, xd) - 0.3, y - 0.3, max(other, xd) + 0.3, y + 0.3)
         descents.append((xd, net))
-        jogs.append((min(x, xd) - 0.5, max(x, xd) + 0.5, level))
+        jogs.append((min(x, xd) - 0.5, max(x, xd) + 0.5, level, xd))
         riser(xd - 0.3, ys - 0.3, xd + 0.3, ys + 0.3)
         riser(xd - 0.15, y - 0.3, xd + 0.15, ys)
         drop(xd, y)
@@ -707,7 +728,7 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
 
     # VREF met4 between the risers, so that they see only the guard beside
     # them, since Magic's met4 sidewall term reaches across the whole band
-    fill = kdb.Region(box(x_low, plane_low - 1.0, x_high, y_stack + 0.5))
+    fill = kdb.Region(box(x_low, plane_low - 1.0, x_high, y_top_jog + 0.45))
     fill -= risers.sized(round(0.45 / DBU))
     fill = fill.sized(-150).sized(150)
     landing = (fill.sized(-250) & plane.sized(-250))
@@ -767,11 +788,12 @@ def build_half(devices, pairs, decap, connectors):
     row_stubs += more
     for _, _, net in row_stubs:
         switch_nets.add(net)
-    extra = [n for n in sorted(switch_nets) if n not in order]
+    extra = [n for n in sorted(switch_nets) if n not in order and not local(n)]
     order = extra + [None] + order[:4] + [None, None] + order[4:]
     y_bottom = rise + 1.0
     y_stack = y_bottom + (len(order) - 1) * TRACK_PITCH + 2.1
-    row_y0 = y_stack + 1.8
+    y_local = y_stack + 0.9
+    row_y0 = y_local + (len(LOCAL) - 1) * TRACK_PITCH + 2.7
 
     row_stubs = []
     x = x_left
@@ -788,8 +810,10 @@ def build_half(devices, pairs, decap, connectors):
     span = (x_left, max(x_right, row_right))
     spans = {net: span for net in top_nets}
     spans[vref] = span
-    tracks, drawn, _ = route_channel(shapes, row_stubs, stubs_below, y_bottom,
-                                     order, extents, spans, y_stack)
+    route_local(shapes, [stub for stub in row_stubs if local(stub[2])], y_local)
+    tracks, drawn, _ = route_channel(shapes, [stub for stub in row_stubs if not local(stub[2])],
+                                     stubs_below, y_bottom, order, extents, spans, y_stack,
+                                     row_y0 - 0.95)
 
     # trim: the lighter top plate's track runs on past the band between its
     # two VREF guards
