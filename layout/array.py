@@ -455,7 +455,7 @@ COLUMN_PITCH = UNIT + COLUMN_GAP
 # wiring, which differs because Cb alone carries the replica bootstrap. The
 # lengths come from the extraction (make array-report) and must be set again
 # when the switches or the routing change.
-TRIM_UM = {"A": 19.35, "B": 12.6}
+TRIM_UM = {"A": 29.45, "B": 26.2}
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 
@@ -575,6 +575,7 @@ def aside(x, net, stubs, descents, jogs, level, placed=()):
     def foreign(xd, distance):
         near = [n for sx, _, n in stubs if sx != x and abs(sx - xd) < distance]
         near += [n for dx, n in descents if abs(dx - xd) < distance]
+        near += [n for px, n in placed if abs(px - xd) < distance]
         return any(n != net for n in near)
 
     # a strip beside a foreign one (the join switch) always jogs off at once
