@@ -116,3 +116,60 @@ channel charge, which follows the output voltage, reached the OTA input.
 The bottom-plate switches now take their own phase from the undelayed
 output-phase request and open two delay stages ahead of the top gates, and
 code 512 lies 0.49 LSB off the line.
+
+13 Dummy capacitors with floating top plates
+============================================
+
+The first extraction of the drawn array held 20 MIM devices where the
+schematic has 16 (parallel ones merged). The met4 guard, which also forms
+the dummies' top plates, ended at the last active column, so the right
+dummy column's top plates floated and those dummies were no longer shorted
+and dropped. The guard now spans the whole dummy ring.
+
+14 First DRC of the drawn array
+===============================
+
+KLayout and Magic reported four faults in the first drawing. The gate
+contact sat 0.23 um from P diffusion against 0.235 um (licon.9 and
+psdm.5a), via1 pads on neighbouring tracks were 0.13 um apart, the
+replica bootstrap's reversed group order left its deep n-well 3.4 um from
+an n-well (nwell.7 asks 4.5 um), and the decoupling PMOS had P diffusion
+more than 15 um from its only n-tap (LU.3). The gate contact moved down by
+0.02 um, the via1 pad keeps to the track width, every bootstrap group is
+3 um from the next in either order, and a wide n-well gets a tap at each
+end.
+
+15 Top plates coupled through the routing channel
+=================================================
+
+The first extraction gave a top-to-top coupling C_ab of 1.9 fF per pair and
+a top-plate imbalance Cpa - Cpb of up to -8.8 fF, against 0.05 fF and
+0.15 fF. Cut-down extractions placed the coupling in the channel and the
+switch row: gate and drain stubs of each switch running side by side for
+20 um, stubs crossing the other plate's track, and Magic's met4 sidewall
+term, which reached between the top-plate risers across the whole band.
+The top-plate tracks now lie beside the switch row under a VREF met3
+plane, every top-plate stub turns to met4 just under the row and falls
+between VREF met4 fill, the join switch's source and drain jog apart on
+met3 before they descend, and narrow fingers are contacted below the
+channel. C_ab is 0.034 fF and 0.045 fF. The imbalance, most of which comes
+from the replica bootstrap that only Cb carries, is taken out by a trim
+track on the lighter plate (0.23 fF per um).
+
+16 Off-grid fill and a floating fill island
+===========================================
+
+KLayout's off-grid check failed on the met4 fill, whose clearance was
+sized by ``int(0.35 / 0.001)``, which is 349 database units. Every
+size now uses ``round``. The extraction then showed a net of its own
+coupled to a top plate, a piece of fill that no via3 reached. Fill pieces
+without a via3 to the VREF plane are left out.
+
+17 A top-plate jog shorted Ca to Cb
+===================================
+
+LVS merged the output switches of Ca and Cb into parallel devices after
+the Cb switches were mirrored: one met2 jog, which moves a top-plate stub
+aside, ran over another, and a drop landed on the other plate's riser.
+Jogs are now placed with explicit checks against other jogs, stubs and
+risers.
