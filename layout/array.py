@@ -188,7 +188,7 @@ def contact_column(shapes, x1, x2, y1, y2, pitch, layer, side=0.17):
     return start, start + span
 
 
-def mosfet(shapes, x0, y0, w, l, nets, mirror=False):
+def mosfet(shapes, x0, y0, w, l, nets, mirror=False, low_contact=False):
     """One finger with its gate contact below the channel, source on the left
     unless mirrored. Returns the stubs (x, top of stub, net) of its
     terminals, all running down."""
@@ -208,12 +208,12 @@ def mosfet(shapes, x0, y0, w, l, nets, mirror=False):
     shapes.rect("mcon", xc - 0.085, y0 - 0.42, xc + 0.085, y0 - 0.25)
     stubs = [(xc, y0 - 0.19, gate)]
 
-    # Source and drain contacts. A narrow finger takes its li down below the
-    # channel to the mcon, so that no met1 runs over it, which keeps the
-    # source and drain of the join switch apart.
+    # Source and drain contacts. A narrow finger, and the join switch at any
+    # width, takes its li down below the channel to the mcon, so that no met1
+    # runs over it, which keeps the join switch's source and drain apart.
     for xl, net in ((x0 - GATE_TO_LICON - 0.17, source), (x0 + l + GATE_TO_LICON, drain)):
         low, high = contact_column(shapes, xl, xl + 0.17, y0 + 0.06, y0 + w - 0.06, 0.34, "licon")
-        if w < 0.5:
+        if low_contact or w < 0.5:
             shapes.rect("li", xl, y0 - 0.53, xl + 0.17, high + 0.08)
             shapes.rect("mcon", xl, y0 - 0.45, xl + 0.17, y0 - 0.28)
             stubs.append((xl + 0.085, y0 - 0.22, net))
@@ -276,7 +276,7 @@ def device_row(shapes, x, y0, devices, spacing=0.4):
     for device in devices:
         x += SD
         stubs += mosfet(shapes, x, y0, device["w"], device["l"], device["nets"],
-                        device.get("mirror", False))
+                        device.get("mirror", False), device.get("join", False))
         x += device["l"] + SD + spacing
     return x - spacing, stubs
 
@@ -393,7 +393,10 @@ def pick(devices, name):
 
 def boot_block(shapes, x, y0, devices, prefix, reverse):
     def group(names):
-        return [pick(devices, f"{prefix}.{n}") for n in names]
+        chosen = [dict(pick(devices, f"{prefix}.{n}")) for n in names]
+        for device in chosen:
+            device["join"] = device["name"].endswith(".xmj")
+        return chosen
 
     bulk = lambda name: pick(devices, f"{prefix}.{name}")["nets"][3]
     steps = [
@@ -453,9 +456,10 @@ COLUMN_PITCH = UNIT + COLUMN_GAP
 
 # Track trim of each pair in um, positive on Ca. It balances the top plates'
 # wiring, which differs because Cb alone carries the replica bootstrap. The
-# lengths come from the extraction (make array-report) and must be set again
-# when the switches or the routing change.
+# lengths come from the extraction and must be set again when the switches
+# or the routing change (make array-retrim prints them).
 TRIM_UM = {"A": 29.45, "B": 26.2}
+TRIM_FF_PER_UM = 0.232
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 
@@ -753,7 +757,7 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
 # Half of the array: one side's row, dummies, channel and switches
 # --------------------------------------------------------------------------
 
-def build_half(devices, pairs, decap, connectors):
+def build_half(devices, pairs, decap, connectors, trim):
     shapes = Shapes()
     stubs_below, rise, (x_left, x_right) = matrix_half(shapes, devices, pairs, COLUMN_GAP / 2)
 
@@ -818,7 +822,9 @@ def build_half(devices, pairs, decap, connectors):
 
     # trim: the lighter top plate's track runs on past the band between its
     # two VREF guards
-    for key, length in TRIM_UM.items():
+    for key, length in trim.items():
+        if abs(length) < 0.005:
+            continue
         top_a = unit_nets(devices, pairs[key], "a")[0]
         top_b = unit_nets(devices, pairs[key], "b")[0]
         y = tracks[top_a if length > 0 else top_b][0]
@@ -838,9 +844,28 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "array.gds"))
     parser.add_argument("--png", help="also write a picture of the layout")
+    parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--trim", help="trim lengths in um in place of TRIM_UM, as A,B")
+    parser.add_argument("--retrim", metavar="NETLIST",
+                        help="print the trims that balance an extraction of this layout")
     args = parser.parse_args()
 
-    subcircuits = read_subcircuits(SCHEMATIC)
+    trim = dict(TRIM_UM)
+    if args.trim:
+        trim = dict(zip("AB", (float(v) for v in args.trim.split(","))))
+    if args.retrim:
+        sys.path.insert(0, str(ROOT))
+        from kavringtune.extraction import ExtractionError, report
+        try:
+            figures = report(args.retrim)
+        except ExtractionError as error:
+            raise SystemExit(f"array.py: {error}")
+        for key, pair in (("A", "pa"), ("B", "pb")):
+            trim[key] -= figures[pair]["imbalance"] / TRIM_FF_PER_UM
+        print("TRIM_UM = {" + ", ".join(f'"{k}": {snap(v):.3f}' for k, v in trim.items()) + "}")
+        return
+
+    subcircuits = read_subcircuits(args.schematic)
     if "array" not in subcircuits:
         raise SystemExit(f"array.py: no subcircuit array in {SCHEMATIC.name}")
     top = subcircuits["array"]
@@ -867,7 +892,7 @@ def main():
     connectors = {net: x_matrix - 2.5 - k * M3_PITCH for k, net in enumerate(shared)}
 
     shapes, tracks, drawn = build_half(devices, {"A": "xpa", "B": "xpb"}, devices["xd1"],
-                                       connectors)
+                                       connectors, trim)
 
     layout = kdb.Layout()
     layout.dbu = DBU

@@ -6,7 +6,7 @@
 PYTHON      ?= python3
 LAYOUT_GDS   = build/layout/array.gds
 
-.PHONY: layout layout-picture array-report
+.PHONY: layout layout-picture array-report array-retrim
 
 # -----------------------------------------------------------------------------
 # Array layout
@@ -29,3 +29,8 @@ layout-picture: $(LAYOUT_GDS)
 array-report: $(LAYOUT_GDS)
 	signoff extract signoff/array.toml array
 	$(PYTHON) -m kavringtune.extraction build/extracted/array.spice
+
+# Trim lengths that balance the top plates of the layout as now drawn; they
+# go into TRIM_UM in layout/array.py.
+array-retrim: array-report
+	$(PYTHON) layout/array.py --retrim build/extracted/array.spice
