@@ -30,6 +30,8 @@ LAYERS = {
 LABELS = {"met2": (69, 5), "met3": (70, 5)}
 
 DBU = 0.001
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 
 # --------------------------------------------------------------------------
 # Geometry rules in use (um)
@@ -42,7 +44,7 @@ TRACK = 0.30          # met2 track width, encloses a via2 by 0.05
 TRACK_PITCH = 0.45
 M3_STUB = 0.34
 M3_PITCH = 0.70
-UNIT = 10.0           # MIM sub-unit side
+UNIT = 10.0           # MIM sub-unit side, set from the schematic
 PLATE = 0.6           # met3 bottom plate beyond the MIM
 COLUMN_GAP = 2.2      # between sub-units, keeps met3 1.34 um from a foreign MIM
 ROW_GAP = 4.0         # between the unit row and the dummy row, holds the via stacks
@@ -78,7 +80,7 @@ def read_subcircuits(path):
             subcircuits[words[1]] = current
         elif keyword == ".ends":
             current = None
-        elif current is not None and keyword[0] in "xmc":
+        elif current is not None and keyword[0].isalpha():
             nodes = [w for w in words[1:] if "=" not in w]
             params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
             current["instances"].append({
@@ -267,12 +269,14 @@ def mim(shapes, x0, y0, side, top_net, bottom_net, up, top_offset, bottom_offset
 # Device groups of a switch row
 # --------------------------------------------------------------------------
 
-def footprint(device):
-    return device["l"] + 2 * SD
-
-
-def device_row(shapes, x, y0, devices, spacing=0.4):
+def device_row(shapes, x, y0, devices, bulk, model, spacing=0.4):
+    """Fingers side by side from x. Every one must be of model and have its
+    bulk on the well's net, since the well, not the device, sets both."""
     stubs = []
+    for device in devices:
+        if device["model"] != model or device["nets"][3] != bulk:
+            raise SystemExit(f"array.py: {device['name']} is drawn as a {model} on {bulk}, "
+                             f"but the schematic has a {device['model']} on {device['nets'][3]}")
     for device in devices:
         x += SD
         stubs += mosfet(shapes, x, y0, device["w"], device["l"], device["nets"],
@@ -287,7 +291,7 @@ def substrate_group(shapes, x, y0, devices, bulk):
     stubs = [tap(shapes, x, y0, min(height, 2.0), bulk)]
     mid = x + 0.5 + 0.25
     shapes.rect("psdm", x - 0.125, y0 - 0.125, mid, y0 + min(height, 2.0) + 0.125)
-    end, more = device_row(shapes, mid + 0.25, y0, devices)
+    end, more = device_row(shapes, mid + 0.25, y0, devices, bulk, NFET)
     shapes.rect("nsdm", mid, y0 - 0.125, end + 0.125, y0 + height + 0.125)
     return end + 0.125, stubs + more
 
@@ -299,7 +303,7 @@ def nwell_group(shapes, x, y0, devices, bulk):
     stubs = [tap(shapes, x, y0, min(height, 2.0), bulk)]
     mid = x + 0.5 + 0.25
     shapes.rect("nsdm", x - 0.125, y0 - 0.125, mid, y0 + min(height, 2.0) + 0.125)
-    end, more = device_row(shapes, mid + 0.25, y0, devices)
+    end, more = device_row(shapes, mid + 0.25, y0, devices, bulk, PFET)
     stubs += more
 
     # a second tap keeps every p-diffusion within 15 um of one
@@ -327,7 +331,7 @@ def deep_well_group(shapes, x, y0, pfets, wells, ring_net):
     stubs.append(tap(shapes, x, y0, min(height, 2.0), ring_net))
     mid = x + 0.75
     shapes.rect("nsdm", x - 0.125, y0 - 0.125, mid, y0 + min(height, 2.0) + 0.125)
-    end, more = device_row(shapes, mid + 0.25, y0, pfets)
+    end, more = device_row(shapes, mid + 0.25, y0, pfets, ring_net, PFET)
     stubs += more
     shapes.rect("psdm", mid, y0 - 0.125, end + 0.125, y0 + height + 0.125)
 
@@ -344,7 +348,7 @@ def deep_well_group(shapes, x, y0, pfets, wells, ring_net):
         stubs.append(tap(shapes, cursor, y0, min(well_height, 2.0), bulk))
         mid = cursor + 0.75
         shapes.rect("psdm", cursor - 0.125, y0 - 0.125, mid, y0 + min(well_height, 2.0) + 0.125)
-        cursor, more = device_row(shapes, mid + 0.25, y0, devices)
+        cursor, more = device_row(shapes, mid + 0.25, y0, devices, bulk, NFET)
         stubs += more
         shapes.rect("nsdm", mid, y0 - 0.125, cursor + 0.125, y0 + well_height + 0.125)
         cursor += 0.6
@@ -454,6 +458,22 @@ PATTERN = ["Aa", "Ba", "Ab", "Bb", "Ab", "Bb", "Aa", "Ba",
            "Ba", "Aa", "Bb", "Ab", "Bb", "Ab", "Ba", "Aa"]
 COLUMN_PITCH = UNIT + COLUMN_GAP
 
+
+def set_unit(devices):
+    """Take the sub-unit side from the schematic; every sub-unit of every
+    unit must be the same square."""
+    global UNIT, COLUMN_PITCH, TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET
+    sides = {(d["w"], d["l"]) for name, d in devices.items()
+             if ".xca.xc" in name or ".xcb.xc" in name}
+    if len(sides) != 1:
+        raise SystemExit(f"array.py: the unit sub-units differ in size: {sorted(sides)}")
+    w, l = sides.pop()
+    if abs(w - l) > 1e-9 or w < 6.0:
+        raise SystemExit(f"array.py: a sub-unit must be a square of at least 6 um, not {w} x {l}")
+    UNIT = w
+    COLUMN_PITCH = UNIT + COLUMN_GAP
+    TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 0.3 * UNIT, 0.7 * UNIT, 0.5 * UNIT
+
 # Track trim of each pair in um, positive on Ca. It balances the top plates'
 # wiring, which differs because Cb alone carries the replica bootstrap. The
 # lengths come from the extraction and must be set again when the switches
@@ -476,10 +496,11 @@ def dummy(shapes, x0, y0):
     """A dummy sub-unit with both plates on the guard above it."""
     shapes.rect("capm", x0, y0, x0 + UNIT, y0 + UNIT)
     shapes.rect("met3", x0 - PLATE, y0 - PLATE, x0 + UNIT + PLATE, y0 + UNIT + PLATE)
-    for i in range(9):
-        for j in range(9):
+    inner = int(UNIT - 1.0)
+    for i in range(inner):
+        for j in range(inner):
             shapes.square("via3", x0 + 1.0 + i * 1.0, y0 + 1.0 + j * 1.0, 0.2)
-    for k in range(10):
+    for k in range(int(UNIT)):
         position = 0.5 + k * 1.0
         for x, y in ((x0 + position, y0 - 0.35), (x0 + position, y0 + UNIT + 0.35),
                      (x0 - 0.35, y0 + position), (x0 + UNIT + 0.35, y0 + position)):
@@ -873,6 +894,7 @@ def main():
     devices = flatten(subcircuits, "array", ports, "")
     pick(devices, "xd1")
     pick(devices, "xd2")
+    set_unit(devices)
 
     # side P is drawn, side N is its mirror image, so N's nets are named by
     # the P net in the same place
