@@ -478,8 +478,8 @@ def set_unit(devices):
 # wiring, which differs because Cb alone carries the replica bootstrap. The
 # lengths come from the extraction and must be set again when the switches
 # or the routing change (make array-retrim prints them).
-TRIM_UM = {"A": 29.45, "B": 26.2}
-TRIM_FF_PER_UM = 0.232
+TRIM_UM = {"A": 25.0, "B": 27.75}
+TRIM_FF_PER_UM = 0.19
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 
@@ -658,8 +658,11 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
     risers = kdb.Region()
 
     def riser(x1, y1, x2, y2):
+        # the fill keeps out as if every riser were as wide as its pads, so
+        # its edges stay straight and leave no ledge beside a pad
         shapes.rect("met4", x1, y1, x2, y2)
-        risers.insert(box(x1, y1, x2, y2))
+        xc = (x1 + x2) / 2
+        risers.insert(box(min(x1, xc - 0.3), y1, max(x2, xc + 0.3), y2))
 
     def drop(x, y):
         riser(x - 0.3, y - 0.3, x + 0.3, y + 0.3)
@@ -714,7 +717,7 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
         if net == vref:
             shapes.rect("met3", x - M3_STUB / 2, y_low - 0.25, x + M3_STUB / 2, plane_low + 0.3)
         elif net in spans:
-            y_turn = plane_low - 0.6
+            y_turn = plane_low - 0.7
             shapes.rect("met3", x - M3_STUB / 2, y_low - 0.25, x + M3_STUB / 2, y_turn + 0.25)
             shapes.square("via3", x, y_turn, 0.2)
             riser(x - 0.3, y_turn - 0.3, x + 0.3, y_turn + 0.3)
@@ -798,7 +801,7 @@ def build_half(devices, pairs, decap, connectors, trim):
             top_nets.append(unit_nets(devices, pairs[key], which)[0])
     order.append(vref)
     for net in top_nets:
-        order += [net, vref]
+        order += [None, net, None, vref]
 
     switch_nets = set()
     row_stubs = []
@@ -834,23 +837,30 @@ def build_half(devices, pairs, decap, connectors, trim):
     # channel
     extents = {net: (xc, None) for net, xc in connectors.items()}
     span = (x_left, max(x_right, row_right))
-    spans = {net: span for net in top_nets}
-    spans[vref] = span
+    spans = {vref: span}
+
+    # both top plates of a pair run over the same span, which ends at the
+    # pair's outermost stub
+    for key in ("A", "B"):
+        nets = [unit_nets(devices, pairs[key], which)[0] for which in "ab"]
+        xs = [x for x, _, net in row_stubs + stubs_below if net in nets]
+        for net in nets:
+            spans[net] = (min(xs) - 1.0, max(xs) + 1.0)
     route_local(shapes, [stub for stub in row_stubs if local(stub[2])], y_local)
     tracks, drawn, _ = route_channel(shapes, [stub for stub in row_stubs if not local(stub[2])],
                                      stubs_below, y_bottom, order, extents, spans, y_stack,
                                      row_y0 - 0.95)
 
-    # trim: the lighter top plate's track runs on past the band between its
-    # two VREF guards
+    # trim: the lighter top plate's track runs on past its span, between the
+    # VREF guards
     for key, length in trim.items():
         if abs(length) < 0.005:
             continue
         top_a = unit_nets(devices, pairs[key], "a")[0]
         top_b = unit_nets(devices, pairs[key], "b")[0]
         y = tracks[top_a if length > 0 else top_b][0]
-        for row in (y - TRACK_PITCH, y, y + TRACK_PITCH):
-            shapes.rect("met2", span[1] - 0.3, row - TRACK / 2, span[1] + abs(length), row + TRACK / 2)
+        end = spans[top_a][1]
+        shapes.rect("met2", end - 0.3, y - TRACK / 2, end + abs(length), y + TRACK / 2)
     for net, xc in connectors.items():
         for y in tracks.get(net, []):
             shapes.square("via2", xc, y, 0.2)
