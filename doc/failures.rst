@@ -152,9 +152,9 @@ The top-plate tracks now lie beside the switch row under a VREF met3
 plane, every top-plate stub turns to met4 just under the row and falls
 between VREF met4 fill, the join switch's source and drain jog apart on
 met3 before they descend, and narrow fingers are contacted below the
-channel. C_ab is 0.034 fF and 0.045 fF. The imbalance, most of which comes
+channel. C_ab is 0.033 fF and 0.047 fF. The imbalance, most of which comes
 from the replica bootstrap that only Cb carries, is taken out by a trim
-track on the lighter plate (0.23 fF per um).
+track on the lighter plate (about 0.2 fF per um).
 
 16 Off-grid fill and a floating fill island
 ===========================================
