@@ -53,10 +53,13 @@ unless the row says otherwise.
        parasitics, is a radix error of 1.2 LSB and 0.6 LSB per fF.
      - serious
      - Identical switch sets on both top plates, a dummy ground switch on
-       Cb's bottom plate, a VREF guard estimate on every unit.
-     - Covered only once the array is drawn: the layout script's extraction
-       report of C_ab and Cpa - Cpb and the dnl_carries row on the extracted
-       array. Not run yet.
+       Cb's bottom plate, mirrored switch rows, a VREF met4 guard between
+       the top plates and a VREF plane and fill over their routes, and a
+       trim track that balances the top plates' wiring.
+     - The extraction report (``make array-report``, extracted): C_ab
+       0.033 fF and 0.047 fF, Cpa - Cpb +0.015 fF and -0.036 fF for pairs
+       A and B. The dnl_carries_drawn row on the extracted array is not run
+       yet.
    * - R4
      - A folded cascode slews at half the planned current, so a full-scale
        step misses 248 ns at ff_hot.
