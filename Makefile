@@ -13,6 +13,7 @@ all: cosim seqpower model
 include mk/rtl.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/layout.mk
 
 # --------------------------------------------------------------------------
 # Python packages the project imports
@@ -40,7 +41,7 @@ run: packages all
 test: packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: packages all
+signoff: packages all layout
 	signoff run $(CONFIG)
 
 check: test signoff

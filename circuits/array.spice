@@ -12,9 +12,6 @@ xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc4 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* top plate and route to the VREF guard, bottom plate to substrate (estimates)
-cguard top vref 6f
-cbottom bottom vss 24f
 .ends ar_unit
 
 * --------------------------------------------------------------------------
@@ -57,16 +54,6 @@ xxp x xon pre vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 * gate come down together before the gate is taken to ground.
 xgc gate vdd mid mid sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd mid gdw gds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Isolated p-well to deep n-well junctions, estimates. The kit's pw2dn diode
-* stalled the power-up transient, so its zero-bias capacitance stands in.
-cwellb boot_bottom vdd 1.5f
-cwellm mid vdd 1f
-
-* wire loads, estimates
-cwg gate vss 1.5f
-cwt boot_top vss 2f
-cwb boot_bottom vss 1f
 .ends ar_boost
 
 * gate library
@@ -189,8 +176,4 @@ xgn2 gap p3v_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * the size of the bottom-plate switches, so the gap fully resets both inputs
 xvrp vgp gap vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvrn vgn gap vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads, estimates
-cwvp vgp vss 10f
-cwvn vgn vss 10f
 .ends array
