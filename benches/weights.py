@@ -27,13 +27,15 @@ BOOT_DEVICES = {
     "tn": ("s", "ton", "boot_bottom", "vss"),
     "tp": ("s", "tonb", "boot_bottom", "vdd"),
     "bb": ("boot_bottom", "bbw", "bbs", "vss"),
+
     "bt": ("boot_top", "gate", "pre", "boot_top"),
     "mg": ("gate", "x", "boot_top", "boot_top"),
     "xo": ("x", "gate", "boot_top", "boot_top"),
     "xn": ("x", "xon", "boot_bottom", "vss"),
     "xp": ("x", "xon", "pre", "vdd"),
     "gc": ("gate", "vdd", "mid", "mid"),
-    "gd": ("mid", "gdw", "gds", "vss"),
+    "gd": ("mid", "gdw", "knee", "vss"),
+    "gk": ("knee", "knee", "gds", "vss"),
 }
 BOOTSTRAPS = ("xjoin", "xrep")
 PAIRS = ("a", "b")
@@ -44,7 +46,7 @@ def boot_nodes(side, pair, bootstrap):
     """Node of every bootstrap pin, for the join bootstrap or its replica."""
     pair_inst = f"xarr.x{side}{pair}"
     inner = {name: f"{pair_inst}.{bootstrap}.xbs.{name}"
-             for name in ("gate", "boot_top", "boot_bottom", "x", "mid")}
+             for name in ("gate", "boot_top", "boot_bottom", "x", "mid", "knee")}
     inner.update({"vdd": "vdd", "vss": "0"})
     if bootstrap == "xjoin":
         inner.update({
@@ -53,7 +55,7 @@ def boot_nodes(side, pair, bootstrap):
             "ton": f"{pair_inst}.xjoin.ton",
             "tonb": f"{pair_inst}.xjoin.tonb",
             "xon": f"p2_{pair}",
-            "bbw": f"{pair_inst}.xjoin.late1",
+            "bbw": f"p2wb_{pair}",
             "gdw": f"p2wb_{pair}",
             "pre": "vdd",
             "bbs": "0",

@@ -51,9 +51,13 @@ xxn x xon boot_bottom vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xxp x xon pre vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Gate discharge is weaker than the boot_bottom pull-down, so boot_top and the
-* gate come down together before the gate is taken to ground.
+* gate come down together. The diode xgk stops the gate a threshold above
+* gds, since boot_top sits at VDD over the discharged gate and the edges of
+* the next turn-on kick the gate below its resting level. Against ground
+* that left under 0.1 V of the 1.95 V rating at ff_hot.
 xgc gate vdd mid mid sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd mid gdw gds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgd mid gdw knee vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgk knee knee gds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ar_boost
 
 * gate library
@@ -77,18 +81,17 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.8
 
 * Join bootstrap. The bottom-plate gate closes two slow stages after P2
 * rises, so the gate has joined boot_top before boot_top is lifted above
-* VDD, and opens as soon as P2 falls. boot_bottom stays grounded through
-* the first of those stages, so the edges that hand the gate over cannot
-* kick it, and is grounded again one stage after P2 falls. Static gates
-* drive ton and tonb, since a slow stage's output is kicked above VDD by
-* the transmission gate's overlap. on and onb are P2, offw is low over a
-* wider window than P2.
+* VDD, and opens as soon as P2 falls. Static gates drive ton and tonb,
+* since a slow stage's output is kicked above VDD by the transmission
+* gate's overlap. on and onb are P2, offw is low over a wider window than
+* P2 and grounds boot_bottom together with the gate discharge, so the join
+* switch never sees its gate high over a grounded bulk.
 .subckt ar_boot vdd vss s d on onb offw
 xd1 on late1 vdd vss ar_dly
 xd2 late1 late vdd vss ar_dly
 xen on late tonb vdd vss ar_nand2
 xeni tonb ton vdd vss ar_inv
-xbs vdd vss s d ton tonb on late1 offw vdd vss vss ar_boost
+xbs vdd vss s d ton tonb on offw offw vdd vss vss ar_boost
 .ends ar_boot
 
 * Replica of the join bootstrap on Cb's top, held on with its capacitor
