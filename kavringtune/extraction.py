@@ -1,5 +1,5 @@
 # ============================================================================
-# extraction.py  top-plate coupling and imbalance of the drawn array
+# extraction.py  top-plate and bootstrap figures of the drawn array
 # ============================================================================
 
 import math
@@ -9,6 +9,8 @@ from pathlib import Path
 PAIRS = ("pa", "pb", "na", "nb")
 C_AB_MAX_FF = 0.05
 IMBALANCE_MAX_FF = 0.15
+BOOT_NETS = ("boot_bottom", "boot_top", "gate", "x", "mid")
+BOOT_CORES = {"join": "xjoin_xbs", "replica": "xrep_xbs"}
 
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -99,6 +101,36 @@ def report(path):
     return {pair: pair_figures(capacitors, nets, pair) for pair in PAIRS}
 
 
+def boot_figures(capacitors, nets, pair):
+    """Total capacitance in fF of each own net of the join bootstrap's core
+    and of the replica's, and join less replica."""
+    rows = {}
+    for name in BOOT_NETS:
+        row = {}
+        for role, core in BOOT_CORES.items():
+            net = f"x{pair}_{core}_{name}"
+            if net not in nets:
+                raise ExtractionError(f"net {net} is not in the netlist")
+            row[role] = total(capacitors, net) * 1e15
+        row["difference"] = row["join"] - row["replica"]
+        rows[name] = row
+    return rows
+
+
+def boot_report(path):
+    capacitors, nets = read_netlist(path)
+    return {pair: boot_figures(capacitors, nets, pair) for pair in PAIRS}
+
+
+def worst_boot(figures):
+    """The pair and net whose join and replica totals differ most."""
+    cases = [(pair, name, row["difference"]) for pair, rows in figures.items()
+             for name, row in rows.items()]
+    if not cases:
+        raise ExtractionError("no bootstrap net to pick from")
+    return max(cases, key=lambda case: abs(case[2]))
+
+
 def worst(figures, key):
     """The pair with the largest magnitude of one figure."""
     if not figures:
@@ -112,6 +144,7 @@ def main(argv=None):
     path = argv[0] if argv else "build/extracted/array.spice"
     try:
         figures = report(path)
+        boot = boot_report(path)
     except ExtractionError as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1
@@ -128,6 +161,16 @@ def main(argv=None):
     pair, value = worst(figures, "imbalance")
     verdict = "met" if abs(value) < IMBALANCE_MAX_FF else "missed"
     print(f"imbalance_ff = {value:.4f}  ({pair}, {verdict})")
+
+    print()
+    print("Bootstrap core nets, total capacitance (fF), join and replica")
+    print(f"{'pair':<6}{'net':<13}{'join':>10}{'replica':>10}{'join-rep':>10}")
+    for pair, rows in boot.items():
+        for name, row in rows.items():
+            print(f"{pair:<6}{name:<13}{row['join']:>10.3f}{row['replica']:>10.3f}"
+                  f"{row['difference']:>10.4f}")
+    pair, name, value = worst_boot(boot)
+    print(f"boot_mismatch_ff = {value:.4f}  ({pair} {name})")
     return 0
 
 

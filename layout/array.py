@@ -378,15 +378,63 @@ def mim_group(shapes, x, y0, device):
 
 
 # --------------------------------------------------------------------------
-# Switch row of one side
+# Hand-drawn structure
+# --------------------------------------------------------------------------
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# Every subcircuit whose devices the script places by name. The schematic's
+# instances of each must be exactly these, with these models.
+HAND_DRAWN = {
+    "ar_unit":    {"xc1": MIM, "xc2": MIM, "xc3": MIM, "xc4": MIM},
+    "ar_boost":   {"xmj": NFET, "xcb": MIM, "xtn": NFET, "xtp": PFET, "xbb": NFET,
+                   "xbt": PFET, "xmg": PFET, "xxo": PFET, "xxn": NFET, "xxp": PFET,
+                   "xgc": NFET, "xgd": NFET},
+    "ar_inv":     {"xp": PFET, "xn": NFET},
+    "ar_dly":     {"xp": PFET, "xn": NFET},
+    "ar_nand2":   {"xpa": PFET, "xpb": PFET, "xna": NFET, "xnb": NFET},
+    "ar_boot":    {"xd1": "ar_dly", "xd2": "ar_dly", "xen": "ar_nand2", "xeni": "ar_inv",
+                   "xbs": "ar_boost"},
+    "ar_replica": {"xri": "ar_inv", "xrd1": "ar_dly", "xrd2": "ar_dly", "xps": PFET,
+                   "xbs": "ar_boost"},
+    "ar_pair":    {"xca": "ar_unit", "xcb": "ar_unit", "xta": NFET, "xtb": NFET,
+                   "xoan": NFET, "xoap": PFET, "xobn": NFET, "xobp": PFET,
+                   "xjoin": "ar_boot", "xrep": "ar_replica", "xga": NFET, "xgb": NFET,
+                   "xra": NFET, "xrb": NFET, "xva": NFET, "xvb": NFET},
+    "array":      {"xpa": "ar_pair", "xna": "ar_pair", "xpb": "ar_pair", "xnb": "ar_pair",
+                   "xd1": PFET, "xd2": PFET, "xgp1": PFET, "xgp2": PFET, "xgn1": NFET,
+                   "xgn2": NFET, "xvrp": NFET, "xvrn": NFET},
+}
+
+
+def check_hand_drawn(subcircuits):
+    for name, drawn in HAND_DRAWN.items():
+        if name not in subcircuits:
+            raise SystemExit(f"array.py: subcircuit {name} is missing from the schematic")
+        found = {i["name"]: i["model"] for i in subcircuits[name]["instances"]}
+        if found != drawn:
+            extra = sorted(f"{k} ({v})" for k, v in found.items() if drawn.get(k) != v)
+            absent = sorted(f"{k} ({v})" for k, v in drawn.items() if found.get(k) != v)
+            raise SystemExit(f"array.py: the layout draws {name} by hand, but the schematic "
+                             f"differs: not drawn {extra}, drawn but not in the schematic "
+                             f"{absent}")
+
+
+# --------------------------------------------------------------------------
+# Bootstrap core, one cell for the join bootstrap and its replica
 # --------------------------------------------------------------------------
 
 BOOT = {"substrate": ["xtn", "xxn", "xbb", "xgd"], "top_well": ["xbt", "xmg", "xxo"],
         "vdd_well": ["xtp", "xxp"], "bottom_well": ["xmj"], "mid_well": ["xgc"],
         "capacitor": "xcb"}
-PAIR_A_SIDE = ["xta", "xoan", "xga", "xra", "xva"]
-PAIR_B_SIDE = ["xvb", "xrb", "xgb", "xobn", "xtb"]
-PAIR_PFETS = ["xoap", "xobp"]
+
+# The core's own nodes stay in a band under the row, inside the cell, each
+# track no longer than the block, since every fF on the gate node costs gate
+# drive and must be matched by the replica.
+LOCAL = ("gate", "boot_bottom", "boot_top", "x", "mid")
+LOCAL_BAND = 2.7 + (len(LOCAL) - 1) * TRACK_PITCH
+JOG_LEVELS = (0.95, 1.85)
+TOP_PORTS = ("s", "d")
 
 
 def pick(devices, name):
@@ -395,32 +443,143 @@ def pick(devices, name):
     return devices[name]
 
 
-def boot_block(shapes, x, y0, devices, prefix, reverse):
-    def group(names):
-        chosen = [dict(pick(devices, f"{prefix}.{n}")) for n in names]
-        for device in chosen:
-            device["join"] = device["name"].endswith(".xmj")
-        return chosen
+def route_local(shapes, stubs, y_base):
+    spans = {}
+    for x, y_top, net in stubs:
+        y = y_base + LOCAL.index(net) * TRACK_PITCH
+        shapes.rect("met1", x - STUB / 2, y - 0.16, x + STUB / 2, y_top)
+        via1(shapes, x, y)
+        spans.setdefault((net, y), []).append(x)
+    for (net, y), xs in spans.items():
+        shapes.rect("met2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
 
-    bulk = lambda name: pick(devices, f"{prefix}.{name}")["nets"][3]
-    steps = [
-        lambda x: deep_well_group(shapes, x, y0, group(BOOT["vdd_well"]),
-                                  [(group(BOOT["bottom_well"]), bulk("xmj")),
-                                   (group(BOOT["mid_well"]), bulk("xgc"))], bulk("xtp")),
-        lambda x: substrate_group(shapes, x, y0, group(BOOT["substrate"]), bulk("xtn")),
-        lambda x: nwell_group(shapes, x, y0, group(BOOT["top_well"]), bulk("xbt")),
-        lambda x: mim_group(shapes, x, y0, pick(devices, f"{prefix}.{BOOT['capacitor']}")),
-    ]
+
+class Core:
+    """The bootstrap core drawn once from ar_boost, with the row at y = 0.
+    Its port stubs are in the cell's own frame and named by its ports."""
+
+    def __init__(self, subcircuits):
+        body = subcircuits["ar_boost"]
+        self.ports = body["ports"]
+        devices = flatten(subcircuits, "ar_boost", self.ports, "")
+        self.devices = sorted(devices)
+        self.frame_nets = {n: d["nets"] for n, d in devices.items()}
+        inner = {n for d in devices.values() for n in d["nets"]} - set(self.ports)
+        if inner != set(LOCAL):
+            raise SystemExit(f"array.py: ar_boost's own nodes are {sorted(inner)}, "
+                             f"the layout routes {sorted(LOCAL)}")
+        for port in TOP_PORTS + ("vdd", "vss"):
+            if port not in self.ports:
+                raise SystemExit(f"array.py: ar_boost has no port {port}")
+
+        def group(names):
+            chosen = [dict(pick(devices, n)) for n in names]
+            for device in chosen:
+                device["join"] = device["name"] == "xmj"
+            return chosen
+
+        def bulk(name):
+            return pick(devices, name)["nets"][3]
+
+        shapes = Shapes()
+        steps = [
+            lambda x: deep_well_group(shapes, x, 0.0, group(BOOT["vdd_well"]),
+                                      [(group(BOOT["bottom_well"]), bulk("xmj")),
+                                       (group(BOOT["mid_well"]), bulk("xgc"))], bulk("xtp")),
+            lambda x: substrate_group(shapes, x, 0.0, group(BOOT["substrate"]), bulk("xtn")),
+            lambda x: nwell_group(shapes, x, 0.0, group(BOOT["top_well"]), bulk("xbt")),
+            lambda x: mim_group(shapes, x, 0.0, pick(devices, BOOT["capacitor"])),
+        ]
+        stubs, x = [], 0.0
+        for index, step in enumerate(steps):
+            x, more = step(x + (3.0 if index else 0.0))
+            stubs += more
+        self.width = x
+        route_local(shapes, [s for s in stubs if s[2] in LOCAL], -LOCAL_BAND)
+        self.shapes = shapes
+        self.stubs = [s for s in stubs if s[2] not in LOCAL]
+        self.jogs = self.plan_jogs()
+
+    def plan_jogs(self):
+        """Where each top-plate stub descends, planned once in the cell's
+        frame with s and d as two plates, so that the replica, whose s and d
+        are one net, gets exactly the join bootstrap's wiring."""
+        shielded = sorted(s for s in self.stubs if s[2] in TOP_PORTS)
+        descents, jogs, plan = [], [], {}
+        for k, (x, _, net) in enumerate(shielded):
+            level = k % 2
+            xd = aside(x, net, shielded[k + 1:], descents, jogs, level,
+                       [(sx, sn) for sx, _, sn in shielded[:k]])
+            descents.append((xd, net))
+            jogs.append((min(x, xd) - 0.5, max(x, xd) + 0.5, level, xd))
+            plan[x] = (xd, level)
+        ends = sorted(xd for xd, _ in plan.values())
+        if any(b - a < 0.9 for a, b in zip(ends, ends[1:])):
+            raise SystemExit("array.py: two descents of the bootstrap core are closer than 0.9 um")
+        for a, na in descents:
+            for b, nb in descents:
+                if na != nb and abs(a - b) < 2.5:
+                    raise SystemExit("array.py: the bootstrap core's s and d descend within 2.5 um")
+        return plan
+
+    def place(self, x0, y0, mirror, nets):
+        """Port stubs of one instance at x0, with the forced descents of its
+        top-plate stubs keyed by (x, net)."""
+        def at(x):
+            return snap(x0 + self.width - x) if mirror else snap(x0 + x)
+        binding = dict(zip(self.ports, nets))
+        stubs = [(at(x), y0 + y, binding[net]) for x, y, net in self.stubs]
+        forced = {}
+        for x, (xd, level) in self.jogs.items():
+            net = next(n for sx, _, n in self.stubs if sx == x and n in TOP_PORTS)
+            forced[(at(x), binding[net])] = (at(xd), level)
+        if mirror:
+            trans = kdb.Trans(kdb.Vector(int(round(at(0.0) / DBU)), int(round(y0 / DBU)))) * \
+                kdb.Trans.M90
+        else:
+            trans = kdb.Trans(kdb.Vector(int(round(at(0.0) / DBU)), int(round(y0 / DBU))))
+        return stubs, forced, trans
+
+
+# --------------------------------------------------------------------------
+# Switch row of one side
+# --------------------------------------------------------------------------
+
+PAIR_A_SIDE = ["xta", "xoan", "xga", "xra", "xva"]
+PAIR_B_SIDE = ["xvb", "xrb", "xgb", "xobn", "xtb"]
+PAIR_PFETS = ["xoap", "xobp"]
+
+# Gates of the join bootstrap and of the replica, drawn outside their core
+JOIN_GATES = {"pfets": ["xeni.xp", "xen.xpb", "xen.xpa", "xd2.xp", "xd1.xp"],
+              "nfets": ["xeni.xn", "xen.xnb", "xen.xna", "xd2.xn", "xd1.xn"]}
+REPLICA_GATES = {"pfets": ["xps", "xrd2.xp", "xrd1.xp", "xri.xp"],
+                 "nfets": ["xrd2.xn", "xrd1.xn", "xri.xn"]}
+
+
+def gate_block(shapes, x, y0, devices, prefix, names, reverse):
+    """One n-well of pfets and one substrate group of nfets, the nfets
+    nearer the core."""
+    pfets = [dict(pick(devices, f"{prefix}.{n}")) for n in names["pfets"]]
+    nfets = [dict(pick(devices, f"{prefix}.{n}")) for n in names["nfets"]]
+    vdd, vss = pfets[0]["nets"][3], nfets[0]["nets"][3]
+    steps = [lambda x: nwell_group(shapes, x, y0, pfets, vdd),
+             lambda x: substrate_group(shapes, x, y0, nfets, vss)]
     if reverse:
         steps.reverse()
+        pfets.reverse()
+        nfets.reverse()
     stubs = []
     for index, step in enumerate(steps):
-        x, more = step(x + (3.0 if index else 0.0))
+        x, more = step(x + (1.0 if index else 0.0))
         stubs += more
-    return x, stubs
+    return x, stubs, [d["name"] for d in pfets + nfets]
 
 
-def pair_block(shapes, x, y0, devices, prefix):
+def pair_block(shapes, x, y0, devices, prefix, core, cores, avoid):
+    """Join bootstrap, Ca switches, output pfets, Cb switches and replica, the
+    Cb half mirroring the Ca half. cores collects (transformation, forced
+    descents) of the core instances placed, and avoid lists the matrix's
+    top-plate descents (x, net)."""
     def group(names, mirrored=()):
         chosen = []
         for name in names:
@@ -429,22 +588,51 @@ def pair_block(shapes, x, y0, devices, prefix):
             chosen.append(device)
         return chosen
 
+    def boost(x, block, mirror):
+        inner = f"{prefix}.{block}.xbs"
+        nets = [devices[f"{inner}.{name}"]["nets"] for name in core.devices]
+        binding = {}
+        for name, bound in zip(core.devices, nets):
+            for port, net in zip(core.frame_nets[name], bound):
+                if port in core.ports and binding.setdefault(port, net) != net:
+                    raise SystemExit(f"array.py: {inner} binds {port} to two nets")
+        # A core slides right until its descents are 1.5 um clear of every
+        # other top plate's descent from the matrix.
+        for step in range(250):
+            stubs, forced, trans = core.place(x, y0, mirror, [binding[p] for p in core.ports])
+            if not any(n != net and abs(ax - xd) < 1.5
+                       for (_, net), (xd, _) in forced.items() for ax, n in avoid):
+                break
+            x += 0.05
+        else:
+            raise SystemExit(f"array.py: no place for {inner} clear of the matrix's descents")
+        cores.append((trans, forced))
+        drawn.extend(f"{inner}.{name}" for name in core.devices)
+        return x + core.width, stubs
+
     vss = pick(devices, f"{prefix}.xta")["nets"][3]
     vdd = pick(devices, f"{prefix}.xoap")["nets"][3]
-    stubs = []
-    x, more = boot_block(shapes, x, y0, devices, f"{prefix}.xjoin", reverse=False)
+    drawn, stubs = [], []
+    x, more, names = gate_block(shapes, x, y0, devices, f"{prefix}.xjoin", JOIN_GATES, False)
+    stubs += more
+    drawn += names
+    x, more = boost(x + 3.0, "xjoin", False)
     stubs += more
     x, more = substrate_group(shapes, x + 1.5, y0, group(PAIR_A_SIDE), vss)
     stubs += more
-    # the Cb side mirrors the Ca side, and the output pfets face each other
-    # with their shared source
+    # the output pfets face each other with their shared source
     x, more = nwell_group(shapes, x + 1.0, y0, group(PAIR_PFETS, PAIR_PFETS[:1]), vdd)
     stubs += more
     x, more = substrate_group(shapes, x + 1.0, y0, group(PAIR_B_SIDE, PAIR_B_SIDE), vss)
     stubs += more
-    x, more = boot_block(shapes, x + 1.5, y0, devices, f"{prefix}.xrep", reverse=True)
+    x, more = boost(x + 1.5, "xrep", True)
     stubs += more
-    return x, stubs
+    x, more, names = gate_block(shapes, x + 3.0, y0, devices, f"{prefix}.xrep", REPLICA_GATES,
+                                True)
+    stubs += more
+    drawn += names
+    drawn += [f"{prefix}.{n}" for n in PAIR_A_SIDE + PAIR_B_SIDE + PAIR_PFETS]
+    return x, stubs, drawn
 
 
 # --------------------------------------------------------------------------
@@ -566,27 +754,6 @@ def matrix_half(shapes, devices, pairs, y0):
 # Channel router: one met2 track per net, met1 stubs from above, met3 from below
 # --------------------------------------------------------------------------
 
-# The bootstrap's own nodes stay in a band under the row, each track no
-# longer than its block, since every fF on the gate node costs gate drive.
-LOCAL = ("gate", "boot_bottom", "boot_top", "x", "mid")
-
-
-def local(net):
-    return any(f".{block}." in net for block in ("xjoin", "xrep")) and \
-        net.rsplit(".", 1)[1] in LOCAL
-
-
-def route_local(shapes, stubs, y_base):
-    spans = {}
-    for x, y_top, net in stubs:
-        y = y_base + LOCAL.index(net.rsplit(".", 1)[1]) * TRACK_PITCH
-        shapes.rect("met1", x - STUB / 2, y - 0.16, x + STUB / 2, y_top)
-        via1(shapes, x, y)
-        spans.setdefault((net, y), []).append(x)
-    for (net, y), xs in spans.items():
-        shapes.rect("met2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
-
-
 def box(x1, y1, x2, y2):
     return kdb.Box(*[int(round(snap(v) / DBU)) for v in (x1, y1, x2, y2)])
 
@@ -632,12 +799,13 @@ def aside(x, net, stubs, descents, jogs, level, placed=()):
     return x
 
 
-def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, spans, y_stack,
-                  y_top_jog):
+def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, spans,
+                  y_top_jog, forced):
     """order lists the tracks from the bottom up, net names with repeats for
     guards and None for a free slot. extents gives a track's forced x span,
-    spans the full-width nets of the shielded band. Returns the track heights
-    and the drawn tracks."""
+    spans the full-width nets of the shielded band, forced the descent and
+    jog level of top-plate stubs keyed by (x, net). Returns the track
+    heights and the drawn tracks."""
     tracks = {}
     for index, net in enumerate(order):
         if net is not None:
@@ -673,7 +841,7 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
 
     used, drawn = {}, {}
     shielded = [stub for stub in stubs_above if stub[2] in spans and stub[2] != vref]
-    shielded.sort()
+    shielded.sort(key=lambda s: ((s[0], s[2]) not in forced, s[0]))
     # the matrix stubs rise on met4 through the band as well
     descents = [(x, net) for x, _, net in stubs_below if net in spans and net != vref]
     jogs = []
@@ -684,10 +852,16 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
         # source and drain) is first moved aside on met3. Both happen just
         # under the row, so the risers run between VREF fill all the way.
         y = tracks[net][-1]
-        level = k % 2
+        if (x, net) in forced:
+            xd, level = forced[(x, net)]
+            if any(n != net and abs(dx - xd) < 1.5 for dx, n in descents):
+                raise SystemExit(f"array.py: a bootstrap core's descent of {net} at x = {xd} "
+                                 "lies within 1.5 um of another top plate's")
+        else:
+            level = k % 2
+            xd = aside(x, net, shielded[k + 1:], descents, jogs, level,
+                       [(sx, sn) for sx, _, sn in shielded[:k]])
         ys = y_top_jog - 0.9 * level
-        xd = aside(x, net, shielded[k + 1:], descents, jogs, level,
-                   [(sx, sn) for sx, _, sn in shielded[:k]])
         shapes.rect("met1", x - STUB / 2, ys - 0.16, x + STUB / 2, y_top)
         if xd == x:
             stack(shapes, x, ys)
@@ -781,12 +955,17 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
 # Half of the array: one side's row, dummies, channel and switches
 # --------------------------------------------------------------------------
 
-def build_half(devices, pairs, decap, connectors, trim):
+def build_half(devices, pairs, extra_devices, core, connectors, trim):
+    """One side: matrix, channel and switch row, with extra_devices (the
+    decoupling PMOS and the input reset switch) at the row's end. Returns
+    the shapes, the tracks, the drawn tracks, the core instances and the
+    names of the devices drawn."""
     shapes = Shapes()
     stubs_below, rise, (x_left, x_right) = matrix_half(shapes, devices, pairs, COLUMN_GAP / 2)
+    drawn_devices = [f"{prefix}.{unit}.xc{k}" for prefix in pairs.values()
+                     for unit in ("xca", "xcb") for k in range(1, 5)]
 
     # switch row above the channel
-    vss = pick(devices, f"{pairs['A']}.xta")["nets"][3]
     vref = pick(devices, f"{pairs['A']}.xta")["nets"][2]
     # channel from the matrix up: other nets, bottom plates, then the top
     # plates between VREF guards next to the switches, so the switch stubs
@@ -803,36 +982,40 @@ def build_half(devices, pairs, decap, connectors, trim):
     for net in top_nets:
         order += [None, net, None, vref]
 
-    switch_nets = set()
-    row_stubs = []
-    x = x_left
-    row_y0 = None
+    avoid = [(x, net) for x, _, net in stubs_below if net in top_nets]
+
+    def row(target, y0, cores):
+        stubs, names = [], []
+        x = x_left
+        for key in ("A", "B"):
+            x, more, drawn = pair_block(target, x, y0, devices, pairs[key], core, cores, avoid)
+            stubs += more
+            names += drawn
+            x += 5.0
+        for device in extra_devices:
+            if device["model"] == PFET:
+                x, more = nwell_group(target, x, y0, [device], device["nets"][3])
+            else:
+                x, more = substrate_group(target, x + 1.0, y0, [device], device["nets"][3])
+            stubs += more
+            names.append(device["name"])
+        return x, stubs, names
+
     # a first pass sizes the channel; tracks grow with the nets met
-    probe = Shapes()
-    for key in ("A", "B"):
-        x, more = pair_block(probe, x, 0.0, devices, pairs[key])
-        row_stubs += more
-        x += 5.0
-    x, more = nwell_group(probe, x, 0.0, [decap], decap["nets"][3])
-    row_stubs += more
-    for _, _, net in row_stubs:
-        switch_nets.add(net)
-    extra = [n for n in sorted(switch_nets) if n not in order and not local(n)]
+    _, row_stubs, _ = row(Shapes(), 0.0, [])
+    switch_nets = {net for _, _, net in row_stubs}
+    extra = [n for n in sorted(switch_nets) if n not in order]
     order = extra + [None] + order[:4] + [None, None] + order[4:]
     y_bottom = rise + 1.0
     y_stack = y_bottom + (len(order) - 1) * TRACK_PITCH + 2.1
-    y_local = y_stack + 0.9
-    row_y0 = y_local + (len(LOCAL) - 1) * TRACK_PITCH + 2.7
+    row_y0 = y_stack + 0.9 + LOCAL_BAND
 
-    row_stubs = []
-    x = x_left
-    for key in ("A", "B"):
-        x, more = pair_block(shapes, x, row_y0, devices, pairs[key])
-        row_stubs += more
-        x += 5.0
-    x, more = nwell_group(shapes, x, row_y0, [decap], decap["nets"][3])
-    row_stubs += more
-    row_right = x
+    cores = []
+    row_right, row_stubs, names = row(shapes, row_y0, cores)
+    drawn_devices += names
+    forced = {}
+    for _, more in cores:
+        forced.update(more)
 
     # channel
     extents = {net: (xc, None) for net, xc in connectors.items()}
@@ -846,10 +1029,8 @@ def build_half(devices, pairs, decap, connectors, trim):
         xs = [x for x, _, net in row_stubs + stubs_below if net in nets]
         for net in nets:
             spans[net] = (min(xs) - 1.0, max(xs) + 1.0)
-    route_local(shapes, [stub for stub in row_stubs if local(stub[2])], y_local)
-    tracks, drawn, _ = route_channel(shapes, [stub for stub in row_stubs if not local(stub[2])],
-                                     stubs_below, y_bottom, order, extents, spans, y_stack,
-                                     row_y0 - 0.95)
+    tracks, drawn, _ = route_channel(shapes, row_stubs, stubs_below, y_bottom, order, extents,
+                                     spans, row_y0 - JOG_LEVELS[0], forced)
 
     # trim: the lighter top plate's track runs on past its span, between the
     # VREF guards
@@ -864,7 +1045,48 @@ def build_half(devices, pairs, decap, connectors, trim):
     for net, xc in connectors.items():
         for y in tracks.get(net, []):
             shapes.square("via2", xc, y, 0.2)
-    return shapes, tracks, drawn
+    return shapes, tracks, drawn, [trans for trans, _ in cores], drawn_devices
+
+
+# --------------------------------------------------------------------------
+# Gap reset gate beside the connectors
+# --------------------------------------------------------------------------
+
+# Side N mirrors side P, so these are drawn once in the half cell
+TWINS = {"xpa": "xna", "xpb": "xnb", "xd1": "xd2", "xvrp": "xvrn"}
+HALF_EXTRAS = ["xd1", "xvrp"]
+NOR = {"pfets": ["xgp1", "xgp2"], "nfets": ["xgn1", "xgn2"]}
+
+
+def nor_block(shapes, x_right, devices, connectors):
+    """The NOR that drives both input reset switches, on the centre line
+    left of the connectors, its nets on met2 tracks under it."""
+    pfets = [dict(pick(devices, n)) for n in NOR["pfets"]]
+    nfets = [dict(pick(devices, n)) for n in NOR["nfets"]]
+    y0 = 1.0
+
+    def draw(target, x):
+        x, stubs = nwell_group(target, x, y0, pfets, pfets[0]["nets"][3])
+        x, more = substrate_group(target, x + 1.0, y0, nfets, nfets[0]["nets"][3])
+        return x, stubs + more
+
+    width, _ = draw(Shapes(), 0.0)
+    _, stubs = draw(shapes, x_right - width)
+    nets = sorted({net for _, _, net in stubs})
+    for x, y_top, net in stubs:
+        y = y0 - 1.0 - nets.index(net) * TRACK_PITCH
+        shapes.rect("met1", x - STUB / 2, y - 0.16, x + STUB / 2, y_top)
+        via1(shapes, x, y)
+    for net in nets:
+        y = y0 - 1.0 - nets.index(net) * TRACK_PITCH
+        xs = [x for x, _, n in stubs if n == net]
+        if net in connectors:
+            xs.append(connectors[net])
+            shapes.square("via2", connectors[net], y, 0.2)
+        elif len(xs) < 2:
+            raise SystemExit(f"array.py: net {net} of the gap gate goes nowhere")
+        shapes.rect("met2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+    return [d["name"] for d in pfets + nfets]
 
 
 # --------------------------------------------------------------------------
@@ -897,52 +1119,72 @@ def main():
         return
 
     subcircuits = read_subcircuits(args.schematic)
-    if "array" not in subcircuits:
-        raise SystemExit(f"array.py: no subcircuit array in {SCHEMATIC.name}")
+    check_hand_drawn(subcircuits)
     top = subcircuits["array"]
     ports = top["ports"]
     devices = flatten(subcircuits, "array", ports, "")
-    pick(devices, "xd1")
-    pick(devices, "xd2")
     set_unit(devices)
+    core = Core(subcircuits)
 
     # side P is drawn, side N is its mirror image, so N's nets are named by
     # the P net in the same place
     instances = {i["name"]: i for i in top["instances"]}
-    for name in ("xpa", "xpb", "xna", "xnb"):
-        if name not in instances:
-            raise SystemExit(f"array.py: pair {name} is missing from {SCHEMATIC.name}")
     n_name = {}
-    for p, n in (("xpa", "xna"), ("xpb", "xnb")):
+    for p, n in TWINS.items():
+        if (instances[p]["model"], instances[p]["params"]) != \
+                (instances[n]["model"], instances[n]["params"]):
+            raise SystemExit(f"array.py: {n} is drawn as the mirror image of {p}, "
+                             "but the schematic sizes them differently")
         for a, b in zip(instances[p]["nodes"], instances[n]["nodes"]):
-            n_name.setdefault(a, b)
-    side_p = {net for i in ("xpa", "xpb") for net in instances[i]["nodes"]}
-    shared = sorted(net for net in side_p if n_name.get(net) == net)
+            if n_name.setdefault(a, b) != b:
+                raise SystemExit(f"array.py: net {a} of side P mirrors both {n_name[a]} and {b}")
+    side_p = {net for p in TWINS for net in instances[p]["nodes"]}
+    shared = sorted(net for net in side_p if n_name[net] == net)
+    wired = {net for device in devices.values() for net in device["nets"]}
 
     # connectors beside the matrix join the tracks that both sides share
     x_matrix = -COLUMN_PITCH - PLATE
     connectors = {net: x_matrix - 2.5 - k * M3_PITCH for k, net in enumerate(shared)}
 
-    shapes, tracks, drawn = build_half(devices, {"A": "xpa", "B": "xpb"}, devices["xd1"],
-                                       connectors, trim)
+    extra_devices = [pick(devices, name) for name in HALF_EXTRAS]
+    shapes, tracks, drawn, core_places, drawn_devices = build_half(
+        devices, {"A": "xpa", "B": "xpb"}, extra_devices, core, connectors, trim)
 
     layout = kdb.Layout()
     layout.dbu = DBU
     cell_top = layout.create_cell("array")
     cell_half = layout.create_cell("array_side")
+    cell_core = layout.create_cell("ar_boost")
+    core.shapes.write(layout, cell_core)
     shapes.write(layout, cell_half)
+    for trans in core_places:
+        cell_half.insert(kdb.CellInstArray(cell_core.cell_index(), trans))
     cell_top.insert(kdb.CellInstArray(cell_half.cell_index(), kdb.Trans()))
     cell_top.insert(kdb.CellInstArray(cell_half.cell_index(), kdb.Trans(kdb.Trans.M0)))
 
-    # connectors, and a label on every port
+    # gap reset gate, one for both sides
     joins = Shapes()
+    drawn_devices += [f"{TWINS.get(name.split('.')[0], name.split('.')[0])}"
+                      + name[len(name.split('.')[0]):] for name in drawn_devices]
+    drawn_devices += nor_block(joins, min(connectors.values()) - 2.0, devices, connectors)
+    if sorted(drawn_devices) != sorted(devices):
+        left_out = sorted(set(devices) - set(drawn_devices))
+        twice = sorted({n for n in drawn_devices if drawn_devices.count(n) > 1})
+        raise SystemExit(f"array.py: devices not drawn {left_out}, drawn twice {twice}")
+
+    # connectors, and a label on every port. A port that no device uses
+    # keeps a labelled piece of its connector.
     for net, xc in connectors.items():
         rows = tracks.get(net)
-        if not rows:
+        if rows:
+            y = max(rows) + 0.25
+        elif net in ports and net not in wired:
+            y = 1.0
+        else:
             raise SystemExit(f"array.py: shared net {net} has no track")
-        y = max(rows) + 0.25
         joins.rect("met3", xc - M3_STUB / 2, -y, xc + M3_STUB / 2, y)
-        joins.text("met3", xc, 0.0, net)
+        if net in ports:
+            joins.text("met3", xc, 0.0, net)
     for net in sorted(side_p - set(connectors)):
         rows = tracks.get(net)
         if not rows:
