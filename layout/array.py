@@ -210,6 +210,12 @@ def mosfet(shapes, x0, y0, w, l, nets, mirror=False, low_contact=False):
     shapes.rect("mcon", xc - 0.085, y0 - 0.42, xc + 0.085, y0 - 0.25)
     stubs = [(xc, y0 - 0.19, gate)]
 
+    # The join switch's gate contact runs on li over the whole channel, where
+    # it shields the source li from the drain diffusion and back. Without it
+    # a 1.5 um switch put 0.07 fF between the top plates.
+    if low_contact:
+        shapes.rect("li", xc - 0.085, y0 - 0.505, xc + 0.085, y0 + w)
+
     # Source and drain contacts. A narrow finger, and the join switch at any
     # width, takes its li down below the channel to the mcon, so that no met1
     # runs over it, which keeps the join switch's source and drain apart.
@@ -596,11 +602,13 @@ def pair_block(shapes, x, y0, devices, prefix, core, cores, avoid):
             for port, net in zip(core.frame_nets[name], bound):
                 if port in core.ports and binding.setdefault(port, net) != net:
                     raise SystemExit(f"array.py: {inner} binds {port} to two nets")
-        # A core slides right until its descents are 1.5 um clear of every
-        # other top plate's descent from the matrix.
+        # A core slides right until its descents are 2.5 um clear of the
+        # matrix's descents of the pair's other plate, and 1.5 um of those
+        # of the other pair.
+        tops = {unit_nets(devices, prefix, which)[0] for which in "ab"}
         for step in range(250):
             stubs, forced, trans = core.place(x, y0, mirror, [binding[p] for p in core.ports])
-            if not any(n != net and abs(ax - xd) < 1.5
+            if not any(n != net and abs(ax - xd) < (2.5 if n in tops else 1.5)
                        for (_, net), (xd, _) in forced.items() for ax, n in avoid):
                 break
             x += 0.05
