@@ -674,8 +674,8 @@ def set_unit(devices):
 # wiring, which differs because Cb alone carries the replica bootstrap. The
 # lengths come from the extraction and must be set again when the switches
 # or the routing change (make array-retrim prints them).
-TRIM_UM = {"A": 25.0, "B": 27.75}
-TRIM_FF_PER_UM = 0.19
+TRIM_UM = {"A": 20.055, "B": 14.23}
+TRIM_FF_PER_UM = 0.235
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 
