@@ -57,7 +57,7 @@ unless the row says otherwise.
        the top plates and a VREF plane and fill over their routes, and a
        trim track that balances the top plates' wiring.
      - The extraction report (``make array-report``, extracted): C_ab
-       0.033 fF and 0.047 fF, Cpa - Cpb +0.015 fF and -0.036 fF for pairs
+       0.016 fF and 0.010 fF, Cpa - Cpb -0.003 fF and -0.008 fF for pairs
        A and B. The dnl_carries_drawn row on the extracted array is not run
        yet.
    * - R4

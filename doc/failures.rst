@@ -268,3 +268,25 @@ the Cb switches were mirrored: one met2 jog, which moves a top-plate stub
 aside, ran over another, and a drop landed on the other plate's riser.
 Jogs are now placed with explicit checks against other jogs, stubs and
 risers.
+
+25 A bootstrap core beside the other plate's descent
+====================================================
+
+The first extraction of the redrawn array gave C_ab of 0.35 fF in pair A
+and 0.08 fF in pair B. The bootstrap core is placed as one cell whose
+top-plate descents cannot move, and pair A's join core had slid only
+1.5 um clear of a matrix descent of its own Cb, so the two met4 risers
+ran with no VREF fill between them. A core now slides until its descents
+are 2.5 um from the other plate of its pair, which left 0.08 fF in both
+pairs.
+
+26 The wider join switch coupled the top plates
+===============================================
+
+At 1.5 um the join switch alone put 0.07 fF between Ca's and Cb's tops,
+found by cutting windows out of the layout and extracting each with Magic.
+Magic counts the fringe from the source's li column to the drain
+diffusion across the gate, and back. Moving the contacts 1 um from the
+gate only brought it to 0.035 fF. The gate contact's li now runs over the
+whole channel, where it shields the two sides from each other, and C_ab
+is 0.016 fF and 0.010 fF.

@@ -25,3 +25,9 @@ The extracted netlist below is written by hand in the form that `signoff extract
 | File | Written by | Pair figures |
 |---|---|---|
 | extracted_array.spice | hand | pa: C_ab 0.30 fF, Cpa - Cpb +0.20 fF; nb: C_ab 0.12 fF, Cpa - Cpb -0.45 fF; pb and na: C_ab 0.01 fF, balanced |
+
+The second hand-written netlist holds only the own nets of the bootstrap cores (the join bootstrap's and the replica's of every pair), each with 2 fF to vss and a few additions, so that every total has a known answer.
+
+| File | Written by | Core figures |
+|---|---|---|
+| extracted_boost.spice | hand | pa gate: join 3.5 fF, replica 3.0 fF; nb boot_top: join less replica -0.8 fF; pb x: 2.3 fF in both, coupled to each other |
