@@ -54,7 +54,7 @@ def boot_nodes(side, pair, bootstrap):
             "d": f"{pair_inst}.cb_top",
             "ton": f"{pair_inst}.xjoin.ton",
             "tonb": f"{pair_inst}.xjoin.tonb",
-            "xon": f"p2_{pair}",
+            "xon": f"{pair_inst}.xjoin.xon",
             "bbw": f"p2wb_{pair}",
             "gdw": f"p2wb_{pair}",
             "pre": "vdd",

@@ -137,7 +137,7 @@ pair in the wait phase showed this device carrying 6 to 11 nA at ff_hot
 (about 0.06 nA at tt), and Cb did not move once the replica was taken out.
 The kit's PMOS at 0.15 um leaks four decades more at ff_hot than at
 0.3 um, and a 0.84/0.3 um device gave the figures below. The replica was
-later rebuilt (note 16), and its charging paths now hang on a node that is
+later rebuilt (note 21), and its charging paths now hang on a node that is
 cut from VDD outside the accumulator reset, which removes this path at
 every length.
 
@@ -268,6 +268,91 @@ the Cb switches were mirrored: one met2 jog, which moves a top-plate stub
 aside, ran over another, and a drop landed on the other plate's riser.
 Jogs are now placed with explicit checks against other jogs, stubs and
 risers.
+
+19 Join switch slower than its budget at ss_cold
+================================================
+
+The weights bench at ss_cold on the nominal seed put every weight ratio
+near 1.99 and the DNL at 511/512 at -4.18 LSB. The worst P2 left 4.0e-3
+of its step between Ca's and Cb's tops. In that P2 the 0.27 V step decayed
+with a time constant of about 3 ns, against the 1.7 ns budget, with the
+gate 1.30 V above the source. The 0.42 um join switch is now 1.5 um, and
+the same P2 decays with about 1.4 ns (weights bench, ss_cold, schematic
+with the wire-load estimates of that time).
+
+20 P1 loop slower than its budget at ss_cold
+============================================
+
+With the join switch widened, the weights bench at ss_cold showed Ca's
+plate voltage still 0.44 mV from its target at the end of a P1 that
+started 0.57 V away, a time constant of about 2.4 ns through the 2 um top
+and bottom switches to VREF. The bench now prints the worst P1 residue
+(``p1_residue``) beside the worst P2 residue. The four switches to VREF
+are 4 um, and the worst P1 residue fell from 8e-4 to 6e-5 at ss_cold.
+
+21 Bootstrap load not matched by its replica
+============================================
+
+The charge that the join bootstrap takes from the joined tops in each P2
+must equal the capacitance that the replica holds on Cb's top, or the
+difference is a radix error of about 0.6 LSB per fF. Two things broke
+that balance. Through the 0.42/1 um transmission gate, boot_bottom reached
+only 0.93 V against the tops' 1.03 V at the end of a P2 at ss_cold, so
+the charge taken depended on the speed of the share, and a 0.5 um gate
+moved the DNL there from -1.41 LSB to +3.56 LSB. The replica's precharge
+PMOS went to Cb's top, which took that device's junction off its floating
+node, and the replica's capacitor was left at whatever charge power-up
+gave it (0 V in a top-bench run at tt).
+
+The transmission gate is now 0.42 um and 0.84 um at minimum length and
+settles within P2. Its enable closes two slow stages after P2 rises, so the
+gate has joined boot_top before boot_top is lifted, and opens as soon as
+P2 falls. The replica is the same core as the join bootstrap, charged in
+every accumulator reset while Cb's top is held at VREF. A first version
+charged it from VDD and left its precharge PMOS on VDD, which leaked into
+Cb's top wherever the top sat low (72 uV per cycle at tt on code 0), so
+its charging paths now hang on a node that is cut from VDD outside the
+reset, and its discharge paths end on nodes that keep their devices
+reverse biased.
+
+22 Slow stages kicked above VDD
+===============================
+
+The first delayed enable of the transmission gate came straight from
+slow inverters (0.6 um gates). The gate's overlap kicked their outputs to
+2.05 V, and the replica's inverted reset went to 2.03 V in the same way
+(weights bench, tt). A NAND and an inverter at minimum length now drive
+the transmission gate, and the slow stages only feed gate inputs.
+
+23 Output phase carried a memory of the previous output
+=======================================================
+
+In a top-bench run at tt with codes 0 and 1023 converted three times each,
+the first code 0 sat 0.54 mV and 0.37 mV below the two later ones, and the
+pairs' levels in the wait phase agreed within 0.03 mV. The difference
+arose when a pair joined the output phase: the OTA inputs have no DC path,
+and the charge they kept from the previous output (finite gain, about
+54 dB) moved into the arriving pair. For the first conversion the previous
+output was mid-scale, for the later ones the opposite full scale. A NOR of
+the two pairs' bottom-plate phases now connects both OTA inputs to VREF in
+the gap between output phases, and the same run gives code 0 at -577.79,
+-577.79 and -577.81 mV and code 1023 at 577.74, 577.77 and 577.81 mV.
+
+24 Bootstrap terminal voltages at turn-on and turn-off
+======================================================
+
+With boot_top precharged to VDD over a gate discharged to ground, the
+static voltage across the precharge PMOS is VDD, within 60 mV of the
+1.95 V rating at ff_hot, and every edge of the next turn-on kicked the
+gate below ground (1.96 V at tt, 2.04 V at ff_hot). Grounding boot_bottom
+one slow stage after P2 fell instead of with the gate discharge put
+2.14 V between the join switch's gate and bulk. A diode in the discharge
+path now stops the gate a threshold above ground, but the gate then falls
+after boot_bottom has been grounded, which gives 2.13 V to 2.19 V between
+the join switch's gate and bulk at tt and ff_hot on the schematic. The
+turn-off must keep x low, so that the gate comes down with boot_top, until
+boot_bottom is grounded. That sequence is not built yet, and the rating
+row stays open.
 
 25 A bootstrap core beside the other plate's descent
 ====================================================
