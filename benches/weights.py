@@ -68,11 +68,12 @@ def supply_lines(vdd):
     ]
 
 
-def deck_text(sequence, vdd, saves):
+def deck_text(sequence, vdd, saves, includes=()):
     lines = [
         "* weights bench of the array and clkgen",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        *(f".include {path}" for path in includes),
         "",
         *supply_lines(vdd),
         "",
@@ -234,11 +235,8 @@ def simulate_pairs(run_dir, vdd):
     return pairs, repeats, raw, sequence, order
 
 
-def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    pairs, repeats, raw, sequence, order = simulate_pairs(run_dir, vdd)
-
+def print_figures(pairs, repeats, raw, sequence, order):
+    """Print the bench's figures from what simulate_pairs returns."""
     dnl = linearity.dnl_carries(pairs)
     carry, first, second = dnl["worst_at"]
     lsb = (np.mean([p["full"] for p in pairs.values()]) - np.mean([p["zero"] for p in pairs.values()])) / 1023
@@ -271,6 +269,12 @@ def main():
     print(f"boot_vmax_v = {peak:.4f}")
     print(f"boot_vmax_over_rating = {int(peak > RATING_V)}")
     print(f"* largest bootstrap terminal voltage at {where}")
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    print_figures(*simulate_pairs(run_dir, vdd))
 
 
 if __name__ == "__main__":
