@@ -8,17 +8,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kavringtune import rawfile  # noqa: E402
-from sequence import Sequence  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from kavringtune import probes, rawfile  # noqa: E402
 import phases  # noqa: E402
 import weights  # noqa: E402
 
 PHASE_RESISTANCE = 100
+SCHEMATIC        = ROOT / "circuits" / "array.spice"
+INSTANCE         = "xarr"
 
 
-def deck_text(sequence, vdd, saves):
+def deck_text(sequence, vdd, edges, saves):
     ports = phases.PORTS
     half = len(ports) // 2
     lines = [
@@ -28,10 +30,10 @@ def deck_text(sequence, vdd, saves):
         "",
         *weights.supply_lines(vdd),
         "",
-        f"* switch phases with clkgen's edges at tt, through {PHASE_RESISTANCE} Ohm",
-        *phases.source_lines(sequence, vdd, PHASE_RESISTANCE),
+        f"* switch phases with clkgen's edges, through {PHASE_RESISTANCE} Ohm",
+        *phases.source_lines(sequence, vdd, edges, PHASE_RESISTANCE),
         "",
-        "xarr vdd 0 vref voutp voutn vgp vgn",
+        f"{INSTANCE} vdd 0 vref voutp voutn vgp vgn",
         "+ " + " ".join(ports[:half]),
         "+ " + " ".join(ports[half:]) + " array",
         "",
@@ -49,20 +51,35 @@ def deck_text(sequence, vdd, saves):
     return "\n".join(lines) + "\n"
 
 
-def simulate_pairs(run_dir, vdd):
+def array_probes():
+    """Probe names of the run's array, whether schematic or extracted."""
+    try:
+        return probes.Probes(SCHEMATIC.read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                             "array", INSTANCE)
+    except (OSError, probes.NetlistError) as error:
+        raise SystemExit(f"cannot name the array's nets: {error}") from None
+
+
+def simulate_pairs(run_dir, vdd, edges):
     """Pair levels of the weights bench's conversions, array alone.
 
-    Returns what weights.simulate_pairs returns.
+    edges is the table of phases.corner_edges. Returns what
+    weights.simulate_pairs returns, with the raw file read through the
+    schematic's net names.
     """
     run_dir = Path(run_dir)
     order = weights.conversions()
     sequence = weights.bench_sequence(order)
-    saves = weights.saved_nodes()
+    names = array_probes()
+    try:
+        saves = sorted(names.node(node) for node in weights.saved_nodes())
+    except probes.NetlistError as error:
+        raise SystemExit(f"cannot probe the array: {error}") from None
 
     # run
     raw_path = run_dir / "array_weights.raw"
     raw_path.unlink(missing_ok=True)
-    (run_dir / "array_weights.sp").write_text(deck_text(sequence, vdd, sorted(saves)))
+    (run_dir / "array_weights.sp").write_text(deck_text(sequence, vdd, edges, saves))
     result = subprocess.run(["ngspice", "-b", "-o", "array_weights.log", "array_weights.sp"],
                             cwd=run_dir)
     log_path = run_dir / "array_weights.log"
@@ -70,7 +87,7 @@ def simulate_pairs(run_dir, vdd):
     if result.returncode != 0 or not raw_path.exists() \
             or "error" in log.lower().split("total analysis time")[0].replace("errors=", ""):
         raise SystemExit(f"ngspice failed (exit {result.returncode}); see array_weights.log")
-    raw = rawfile.read_raw(raw_path)
+    raw = probes.ProbedRaw(rawfile.read_raw(raw_path), names)
 
     try:
         pairs, repeats = weights.pair_levels(raw, sequence, order)

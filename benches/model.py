@@ -65,10 +65,13 @@ def check_pairs(pairs):
 
 def simulated_pairs(run_dir, vdd):
     # The model and agree benches take the levels from the array and its
-    # switches on clkgen's phases as measured at tt, because the full deck
-    # with clkgen costs ten minutes a seed.
+    # switches alone, driven by clkgen's phases as a short clkgen run
+    # measures them at this corner, because the full deck with clkgen costs
+    # ten minutes a seed.
     import array_weights
-    pairs = array_weights.simulate_pairs(run_dir, vdd)[0]
+    import phases
+    edges = phases.corner_edges(run_dir, vdd)
+    pairs = array_weights.simulate_pairs(run_dir, vdd, edges)[0]
     check_pairs(pairs)
     return pairs
 

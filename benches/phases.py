@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kavringtune import rawfile, waveform  # noqa: E402
+from kavringtune import probes, rawfile, waveform  # noqa: E402
 from sequence import Sequence, pwl_text  # noqa: E402
 import weights  # noqa: E402
 
@@ -23,33 +23,13 @@ PORTS       = tuple(f"{name}_{pair}" for pair in PAIRS for name in NAMES)
 ACTIVE_LOW  = ("refp", "refn", "refb", "p2b", "p2wb", "p3b")
 SUPPLY_RAMP = 100e-9
 SWING       = 0.8
+CLKGEN      = Path(__file__).resolve().parents[1] / "circuits" / "clkgen.spice"
 
-# Delay from the bench's CLK edge to the 50 % point, and 10-90 % edge time,
-# in ns, at the start and the end of each phase. Measured on clkgen at tt
-# with the array as load; remeasure by running this file as a command bench
-# on the cells array and clkgen at tt. Conversion phases count from the
-# CLK edge that starts or ends them, the output phase from the rising CLK
-# edge at which XFER changes.
-EDGES = {
-    # phase   start: delay  edge     end: delay  edge
-    "p1":     (3.299, 0.155,    1.762, 0.108),
-    "ra":     (3.292, 0.163,    1.777, 0.110),
-    "gnd":    (3.408, 0.135,    0.637, 0.050),
-    "ref":    (2.066, 0.074,    1.935, 0.102),
-    "p2":     (2.838, 0.245,    1.252, 0.144),
-    "p2b":    (2.717, 0.237,    1.155, 0.190),
-    "p2wb":   (1.954, 0.098,    1.798, 0.140),
-    "p3_a":   (2.734, 0.273,    1.732, 0.216),
-    "p3b_a":  (2.560, 0.306,    1.560, 0.334),
-    "p3v_a":  (1.977, 0.128,    1.010, 0.061),
-    "refb_a": (0.984, 0.072,    1.992, 0.108),
-    "ref_a":  (0.975, 0.055,    1.988, 0.110),
-    "p3_b":   (2.768, 0.270,    1.705, 0.205),
-    "p3b_b":  (2.595, 0.302,    1.531, 0.338),
-    "p3v_b":  (2.006, 0.119,    0.974, 0.060),
-    "refb_b": (1.013, 0.070,    1.950, 0.121),
-    "ref_b":  (1.006, 0.059,    1.947, 0.124),
-}
+# Edge kinds of the table that measured_edges returns. Conversion phases
+# count from the CLK edge that starts or ends them, the output phase from
+# the rising CLK edge at which XFER changes.
+KINDS = ("p1", "ra", "gnd", "ref", "p2", "p2b", "p2wb",
+         *(f"{name}_{pair}" for pair in PAIRS for name in ("p3", "p3b", "p3v", "refb", "ref")))
 
 
 # --------------------------------------------------------------------------
@@ -114,7 +94,7 @@ def pulses(sequence):
 # Edges and PWL
 # --------------------------------------------------------------------------
 
-def transitions(sequence, edges=EDGES):
+def transitions(sequence, edges):
     """Per port, the initial state and every (50 % time, new state, 10-90 % time)."""
     result = {}
     for port, intervals in pulses(sequence).items():
@@ -131,7 +111,7 @@ def transitions(sequence, edges=EDGES):
     return result
 
 
-def pwl(sequence, vdd, edges=EDGES, supply_ramp=SUPPLY_RAMP):
+def pwl(sequence, vdd, edges, supply_ramp=SUPPLY_RAMP):
     """PWL points of every array phase, as clkgen drives them from sequence."""
     waves = {}
     for port, (initial, steps) in transitions(sequence, edges).items():
@@ -155,9 +135,9 @@ def pwl(sequence, vdd, edges=EDGES, supply_ramp=SUPPLY_RAMP):
     return waves
 
 
-def source_lines(sequence, vdd, resistance=100):
+def source_lines(sequence, vdd, edges, resistance=100):
     lines = []
-    for port, points in pwl(sequence, vdd).items():
+    for port, points in pwl(sequence, vdd, edges).items():
         lines.append(f"v{port} {port}_src 0 pwl({pwl_text(points)})")
         lines.append(f"r{port} {port}_src {port} {resistance}")
     return lines
@@ -171,7 +151,7 @@ def measured_edges(raw, sequence, vdd):
     """Delay and 10-90 % time of every predicted edge in a clkgen run, in ns."""
     time = raw.scale
     window = time[-1] - sequence.period / 2
-    found = {kind: ([], []) for kind in EDGES}
+    found = {kind: ([], []) for kind in KINDS}
     for port, intervals in pulses(sequence).items():
         wave = raw[f"v({port})"]
         low_active = base_name(port) in ACTIVE_LOW
@@ -204,36 +184,84 @@ def measured_edges(raw, sequence, vdd):
     return found
 
 
+def edge_table(found):
+    """Mean delay and 10-90 % time of each kind, as pwl takes them, in ns."""
+    table = {}
+    for kind in KINDS:
+        slots = found.get(kind)
+        if slots is None or len(slots) != 2:
+            raise ValueError(f"no measured edges of {kind}")
+        row = []
+        for slot, values in zip(("start", "end"), slots):
+            if not values:
+                raise ValueError(f"no {slot} edge of {kind}")
+            delays, times = np.array(values, dtype=float).reshape(-1, 2).T
+            if not (np.all(np.isfinite(delays)) and np.all(times > 0)):
+                raise ValueError(f"{slot} edge of {kind} is not a finite delay and positive edge")
+            row += [float(delays.mean()), float(times.mean())]
+        table[kind] = tuple(row)
+    return table
+
+
 def measurement_sequence():
     return Sequence([682, 341, 682], lead_cycles=6, first_edge=150e-9,
                     cycles=14, transfer_cycle=13)
 
 
+def clkgen_includes(netlist):
+    """clkgen's schematic where the run's cells leave it out."""
+    try:
+        subckts = probes.read_subckts(Path(netlist).read_text())
+    except (OSError, probes.NetlistError) as error:
+        raise SystemExit(f"cannot read the run's cells: {error}") from None
+    return [] if "clkgen" in subckts else [str(CLKGEN)]
+
+
+def measure(run_dir, vdd):
+    """Every phase edge of a short clkgen run at this run's corner and seed.
+
+    clkgen drives the run's array with the weights bench's controls, so its
+    outputs see the same load. Returns what measured_edges returns.
+    """
+    folder = Path(run_dir) / "phases"
+    folder.mkdir(parents=True, exist_ok=True)
+    sequence = measurement_sequence()
+    includes = clkgen_includes(os.environ["SIGNOFF_NETLIST"])
+    deck = weights.deck_text(sequence, vdd, ["clk", *PORTS], includes)
+    raw_path = folder / "weights.raw"
+    raw_path.unlink(missing_ok=True)
+    (folder / "phases.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", "phases.log", "phases.sp"], cwd=folder)
+    if result.returncode != 0 or not raw_path.exists():
+        raise SystemExit(f"ngspice failed (exit {result.returncode}); see phases/phases.log")
+    raw = rawfile.read_raw(raw_path)
+    try:
+        return measured_edges(raw, sequence, vdd)
+    except ValueError as error:
+        raise SystemExit(f"phase edges: {error}") from None
+
+
+def corner_edges(run_dir, vdd):
+    """The edge table of clkgen at this run's corner, for pwl."""
+    try:
+        return edge_table(measure(run_dir, vdd))
+    except ValueError as error:
+        raise SystemExit(f"phase edges: {error}") from None
+
+
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    sequence = measurement_sequence()
-
-    # the weights deck itself, so that clkgen sees the same controls and load
-    deck = weights.deck_text(sequence, vdd, ["clk", *PORTS])
-    (run_dir / "weights.raw").unlink(missing_ok=True)
-    (run_dir / "phases.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", "phases.log", "phases.sp"], cwd=run_dir)
-    if result.returncode != 0 or not (run_dir / "weights.raw").exists():
-        raise SystemExit(f"ngspice failed (exit {result.returncode}); see phases.log")
-    raw = rawfile.read_raw(run_dir / "weights.raw")
-
+    found = measure(run_dir, vdd)
     try:
-        found = measured_edges(raw, sequence, vdd)
+        table = edge_table(found)
     except ValueError as error:
         raise SystemExit(f"phase edges: {error}") from None
-    for kind, slots in found.items():
-        for slot, values in zip(("start", "end"), slots):
-            if not values:
-                raise SystemExit(f"no {slot} edge of {kind} in the run")
-            delays, times = np.array(values).T
-            print(f"{kind}_{slot}_delay_ns = {delays.mean():.4f}")
-            print(f"{kind}_{slot}_edge_ns = {times.mean():.4f}")
+    for kind, row in table.items():
+        for slot, (delay, edge), values in zip(("start", "end"), (row[0:2], row[2:4]), found[kind]):
+            delays = np.array(values)[:, 0]
+            print(f"{kind}_{slot}_delay_ns = {delay:.4f}")
+            print(f"{kind}_{slot}_edge_ns = {edge:.4f}")
             print(f"{kind}_{slot}_spread_ps = {(delays.max() - delays.min()) * 1e3:.2f}")
 
 

@@ -20,6 +20,28 @@ CODES    = [682, 341, 1023, 0]
 PMOS     = ("p3b",)
 FRACTION = 0.1
 
+# Delays and 10-90 % times in ns, start then end, near clkgen's at tt
+TABLE = {
+    # kind    start: delay  edge     end: delay  edge
+    "p1":     (3.299, 0.155,    1.762, 0.108),
+    "ra":     (3.292, 0.163,    1.777, 0.110),
+    "gnd":    (3.408, 0.135,    0.637, 0.050),
+    "ref":    (2.066, 0.074,    1.935, 0.102),
+    "p2":     (2.838, 0.245,    1.252, 0.144),
+    "p2b":    (2.717, 0.237,    1.155, 0.190),
+    "p2wb":   (1.954, 0.098,    1.798, 0.140),
+    "p3_a":   (2.734, 0.273,    1.732, 0.216),
+    "p3b_a":  (2.560, 0.306,    1.560, 0.334),
+    "p3v_a":  (1.977, 0.128,    1.010, 0.061),
+    "refb_a": (0.984, 0.072,    1.992, 0.108),
+    "ref_a":  (0.975, 0.055,    1.988, 0.110),
+    "p3_b":   (2.768, 0.270,    1.705, 0.205),
+    "p3b_b":  (2.595, 0.302,    1.531, 0.338),
+    "p3v_b":  (2.006, 0.119,    0.974, 0.060),
+    "refb_b": (1.013, 0.070,    1.950, 0.121),
+    "ref_b":  (1.006, 0.059,    1.947, 0.124),
+}
+
 
 @pytest.fixture(scope="module")
 def sequence():
@@ -28,7 +50,7 @@ def sequence():
 
 @pytest.fixture(scope="module")
 def waves(sequence):
-    return phases.pwl(sequence, VDD)
+    return phases.pwl(sequence, VDD, TABLE)
 
 
 def on_spans(points, gate, fraction=FRACTION):
@@ -148,7 +170,7 @@ def test_accumulator_reset_only_in_cycle_zero(waves, sequence):
 def test_first_p1_rises_at_its_measured_delay(waves, sequence):
     time, value = zip(*waves["p1_b"])
     first = waveform.crossings(time, value, VDD / 2, "rise")[0]
-    delay, edge = phases.EDGES["p1"][0:2]
+    delay, edge = TABLE["p1"][0:2]
     assert first == pytest.approx(sequence.edge(0) + sequence.period / 2 + delay * 1e-9, abs=1e-14)
 
     above = waveform.crossings(time, value, 0.9 * VDD, "rise")[0]
@@ -159,7 +181,7 @@ def test_first_p1_rises_at_its_measured_delay(waves, sequence):
 def test_leaving_pair_a_drops_p3v_at_its_measured_delay(waves, sequence):
     time, value = zip(*waves["p3v_a"])
     leave = waveform.crossings(time, value, VDD / 2, "fall")[0]
-    delay = phases.EDGES["p3v_a"][2]
+    delay = TABLE["p3v_a"][2]
     assert leave == pytest.approx(sequence.edge(0, sequence.transfer_cycle) + delay * 1e-9, abs=1e-14)
 
 
@@ -179,7 +201,7 @@ def test_pwl_text_of_every_port_increases(waves):
 def test_edge_inside_the_supply_ramp_is_refused():
     short = Sequence([1023], lead_cycles=1, first_edge=5e-9, cycles=14, transfer_cycle=13)
     with pytest.raises(ValueError):
-        phases.pwl(short, VDD)
+        phases.pwl(short, VDD, TABLE)
 
 
 # ----------------------------------------------------------------------------
@@ -199,7 +221,7 @@ class Record:
 
 def test_measurement_recovers_the_edges_it_was_given(sequence):
     table = {kind: (1.0 + 0.01 * n, 0.1 + 0.01 * n, 2.0 - 0.01 * n, 0.2 + 0.005 * n)
-             for n, kind in enumerate(phases.EDGES)}
+             for n, kind in enumerate(phases.KINDS)}
     found = phases.measured_edges(Record(phases.pwl(sequence, VDD, table)), sequence, VDD)
     for kind, (start, end) in found.items():
         assert start and end
@@ -208,7 +230,71 @@ def test_measurement_recovers_the_edges_it_was_given(sequence):
 
 
 def test_measurement_refuses_a_missing_edge(sequence):
-    waves = phases.pwl(sequence, VDD)
+    waves = phases.pwl(sequence, VDD, TABLE)
     waves["p2_a"] = [(0.0, 0.0), (sequence.stop, 0.0)]
     with pytest.raises(ValueError):
         phases.measured_edges(Record(waves), sequence, VDD)
+
+
+def test_edge_table_recovers_the_edges_it_was_given(sequence):
+    table = {kind: (1.0 + 0.01 * n, 0.1 + 0.01 * n, 2.0 - 0.01 * n, 0.2 + 0.005 * n)
+             for n, kind in enumerate(phases.KINDS)}
+    found = phases.measured_edges(Record(phases.pwl(sequence, VDD, table)), sequence, VDD)
+    recovered = phases.edge_table(found)
+    assert list(recovered) == list(phases.KINDS)
+    for kind, row in recovered.items():
+        assert row == pytest.approx(table[kind], abs=1e-6)
+
+
+def found_with(kind, start, end):
+    found = {other: ([(1.0, 0.1)], [(2.0, 0.2)]) for other in phases.KINDS}
+    found[kind] = (start, end)
+    return found
+
+
+def test_edge_table_is_the_mean_in_either_order():
+    start = [(3.0, 0.10), (3.4, 0.30)]
+    end = [(1.0, 0.05), (2.0, 0.25), (1.5, 0.15)]
+    forward = phases.edge_table(found_with("p2", start, end))["p2"]
+    backward = phases.edge_table(found_with("p2", start[::-1], end[::-1]))["p2"]
+    assert forward == pytest.approx((3.2, 0.2, 1.5, 0.15), abs=1e-12)
+    assert backward == pytest.approx(forward, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, end", [([], [(2.0, 0.2)]),
+                                        ([(1.0, 0.1)], []),
+                                        ([(float("nan"), 0.1)], [(2.0, 0.2)]),
+                                        ([(1.0, -0.1)], [(2.0, 0.2)])])
+def test_edge_table_refuses_a_missing_or_garbled_edge(start, end):
+    with pytest.raises(ValueError):
+        phases.edge_table(found_with("p3v_b", start, end))
+
+
+def test_edge_table_refuses_a_missing_kind():
+    found = found_with("p1", [(1.0, 0.1)], [(2.0, 0.2)])
+    del found["ref_a"]
+    with pytest.raises(ValueError):
+        phases.edge_table(found)
+
+
+# ----------------------------------------------------------------------------
+# clkgen in the measurement deck
+# ----------------------------------------------------------------------------
+
+def test_clkgen_is_included_only_where_the_cells_lack_it(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    alone = tmp_path / "alone.spice"
+    alone.write_text((root / "circuits" / "array.spice").read_text())
+    both = tmp_path / "both.spice"
+    both.write_text(alone.read_text() + (root / "circuits" / "clkgen.spice").read_text())
+    assert phases.clkgen_includes(alone) == [str(phases.CLKGEN)]
+    assert phases.clkgen_includes(both) == []
+    assert phases.CLKGEN.exists()
+
+
+def test_clkgen_include_refuses_a_missing_or_garbled_netlist(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt array a b\nc1 a b 1f\n")
+    for path in (garbled, tmp_path / "missing.spice"):
+        with pytest.raises(SystemExit):
+            phases.clkgen_includes(path)
