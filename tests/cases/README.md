@@ -19,3 +19,10 @@ The DRC report below comes from OpenROAD 26Q2 on this machine. It is the detaile
 | File | Written by | Violations |
 |---|---|---|
 | drc_moved_cell.rpt | `drt::check_drc -output_file` | 4 (one short, one metal spacing and two minimum areas, all on li1) |
+
+The two netlists below hold one small cell, a chain of two branches of two leaves, for the probe-name tests. The flat one names its nets as the sign-off tool names those of an extracted layout that matched the schematic (x1/n becomes x1_n), each net under its highest name.
+
+| File | Written by | Form |
+|---|---|---|
+| probe_schematic.spice | hand | hierarchical, with a continuation line |
+| probe_flat.spice | hand | the same cell flat, with parasitic capacitors |
