@@ -19,6 +19,11 @@ PHASE_RESISTANCE = 100
 SCHEMATIC        = ROOT / "circuits" / "array.spice"
 INSTANCE         = "xarr"
 
+# At reltol 3e-4 the carry DNL of this deck moved by 0.02 LSB at tt and
+# 0.09 LSB at ss_cold against tighter runs; 3e-5 lies within 0.01 LSB of
+# 1e-5 at tt and costs about twice the time.
+RELTOL = 3e-5
+
 
 def deck_text(sequence, vdd, edges, saves):
     ports = phases.PORTS
@@ -37,7 +42,7 @@ def deck_text(sequence, vdd, edges, saves):
         "+ " + " ".join(ports[:half]),
         "+ " + " ".join(ports[half:]) + " array",
         "",
-        ".options reltol=3e-4 bypass=1 klu",
+        f".options reltol={RELTOL:g} bypass=1 klu",
         f".tran 0.1n {sequence.stop:.6e} 0 2n uic",
         ".save " + " ".join(f"v({node})" for node in saves),
         ".control",
