@@ -70,8 +70,11 @@ unless the row says otherwise.
      - Weights from the array and clkgen alone with bench-driven controls,
        and a hold cut to three cycles in that bench. That deck still takes
        about ten minutes a seed, so the model and agree benches take their
-       levels from the array alone, driven by clkgen's phases as measured
-       at tt (about one minute, within 0.04 LSB of the full deck at tt).
+       levels from the array alone, driven through 100 Ohm by clkgen's
+       phase edges as a short clkgen run measures them at the same corner
+       (about two minutes). With both decks at reltol 3e-5 its carry DNL
+       lies 0.015 LSB from the full deck at tt, 0.06 LSB at ff_hot and
+       0.24 LSB at ss_cold.
      - CI wall time printed by ``.ci/run``: 72 minutes on eight cores,
        against the 30-minute aim. Open.
    * - R6

@@ -116,3 +116,17 @@ channel charge, which follows the output voltage, reached the OTA input.
 The bottom-plate switches now take their own phase from the undelayed
 output-phase request and open two delay stages ahead of the top gates, and
 code 512 lies 0.49 LSB off the line.
+
+13 Weights decks not settled at the bench tolerance
+===================================================
+
+The full weights deck and the array-only deck disagreed by 0.03 LSB in
+carry DNL at tt, more than the two drives could explain. Run again at
+tighter tolerances on the nominal seed, each deck moved by itself: the full
+deck gave 0.243, 0.188 and 0.214 LSB at reltol 3e-4, 1e-4 and 3e-5 at tt,
+and 4.18 and 4.03 LSB at 3e-4 and 3e-5 at ss_cold. Its largest bootstrap
+terminal voltage at tt rose from 1.93 V to 2.05 V, and at ff_hot from
+2.05 V to 2.12 V. The array-only deck gave 0.214, 0.239, 0.200 and
+0.192 LSB at 3e-4, 1e-4, 3e-5 and 1e-5 at tt. The array-only deck now runs
+at reltol 3e-5. The full deck still runs at 3e-4, where a run at 3e-5
+takes 10 to 12 minutes a seed instead of 5.

@@ -48,7 +48,8 @@ are mode 0 / mode 1.
 
 The mismatch rows run 20 fixed seeds at tt. The weights bench simulates
 the array with clkgen, and the model bench takes each seed's weights from
-the array alone, driven by clkgen's phases as measured at tt.
+the array alone, driven by clkgen's phases as a short clkgen run of the
+same corner and seed measures them.
 
 | Row | Limit | Worst seed | All seeds | Status |
 |---|---|---|---|---|
