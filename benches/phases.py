@@ -237,7 +237,7 @@ def measure(run_dir, vdd):
     raw = rawfile.read_raw(raw_path)
     try:
         return measured_edges(raw, sequence, vdd)
-    except ValueError as error:
+    except (KeyError, ValueError) as error:
         raise SystemExit(f"phase edges: {error}") from None
 
 
