@@ -20,8 +20,10 @@ SCHEMATIC        = ROOT / "circuits" / "array.spice"
 INSTANCE         = "xarr"
 
 # At reltol 3e-4 the carry DNL of this deck moved by 0.02 LSB at tt and
-# 0.09 LSB at ss_cold against tighter runs; 3e-5 lies within 0.01 LSB of
-# 1e-5 at tt and costs about twice the time.
+# 0.09 LSB at ss_cold against tighter runs. At 3e-5 it lies within 0.01 LSB
+# of 1e-5 at tt, for about twice the time. At ss_cold, where the unfinished
+# P2 share sets the DNL, it still moves by about 0.1 LSB between 3e-5, 1e-5
+# and 3e-6.
 RELTOL = 3e-5
 
 
