@@ -122,11 +122,47 @@ code 512 lies 0.49 LSB off the line.
 
 The full weights deck and the array-only deck disagreed by 0.03 LSB in
 carry DNL at tt, more than the two drives could explain. Run again at
-tighter tolerances on the nominal seed, each deck moved by itself: the full
-deck gave 0.243, 0.188 and 0.214 LSB at reltol 3e-4, 1e-4 and 3e-5 at tt,
-and 4.18 and 4.03 LSB at 3e-4 and 3e-5 at ss_cold. Its largest bootstrap
-terminal voltage at tt rose from 1.93 V to 2.05 V, and at ff_hot from
-2.05 V to 2.12 V. The array-only deck gave 0.214, 0.239, 0.200 and
-0.192 LSB at 3e-4, 1e-4, 3e-5 and 1e-5 at tt. The array-only deck now runs
-at reltol 3e-5. The full deck still runs at 3e-4, where a run at 3e-5
-takes 10 to 12 minutes a seed instead of 5.
+tighter tolerances on the nominal seed, each deck moved by itself, as the
+table below gives (carry DNL in LSB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and corner
+     - reltol 3e-4
+     - 1e-4
+     - 3e-5
+     - 1e-5
+     - 3e-6
+   * - full, tt
+     - 0.243
+     - 0.188
+     - 0.214
+     -
+     -
+   * - array only, tt
+     - 0.214
+     - 0.239
+     - 0.200
+     - 0.192
+     -
+   * - full, ss_cold
+     - 4.18
+     -
+     - 4.03
+     - 4.12
+     -
+   * - array only, ss_cold
+     - 4.36
+     -
+     - 4.27
+     - 4.34
+     - 4.44
+
+The largest bootstrap terminal voltage of the full deck at tt rose from
+1.93 V at 3e-4 to 2.05 V at 3e-5, and at ff_hot from 2.05 V to 2.12 V. At
+ss_cold the unfinished P2 share leaves about 3e-3 of each step, and the
+DNL, about 1024 times that fraction, scatters by 0.1 LSB with the tolerance
+in both decks. The array-only deck now runs at reltol 3e-5. The full deck
+still runs at 3e-4, since a run at 3e-5 takes 10 to 12 minutes a seed
+instead of 5.
