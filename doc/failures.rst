@@ -375,3 +375,53 @@ diffusion across the gate, and back. Moving the contacts 1 um from the
 gate only brought it to 0.035 fF. The gate contact's li now runs over the
 whole channel, where it shields the two sides from each other, and C_ab
 is 0.016 fF and 0.010 fF.
+
+30 Weights decks not settled at the bench tolerance
+===================================================
+
+The full weights deck and the array-only deck disagreed by 0.03 LSB in
+carry DNL at tt, more than the two drives could explain. Run again at
+tighter tolerances on the nominal seed, each deck moved by itself, as the
+table below gives (carry DNL in LSB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and corner
+     - reltol 3e-4
+     - 1e-4
+     - 3e-5
+     - 1e-5
+     - 3e-6
+   * - full, tt
+     - 0.243
+     - 0.188
+     - 0.214
+     -
+     -
+   * - array only, tt
+     - 0.214
+     - 0.239
+     - 0.200
+     - 0.192
+     -
+   * - full, ss_cold
+     - 4.18
+     -
+     - 4.03
+     - 4.12
+     -
+   * - array only, ss_cold
+     - 4.36
+     -
+     - 4.27
+     - 4.34
+     - 4.44
+
+The largest bootstrap terminal voltage of the full deck at tt rose from
+1.93 V at 3e-4 to 2.05 V at 3e-5, and at ff_hot from 2.05 V to 2.12 V. At
+ss_cold the unfinished P2 share leaves about 3e-3 of each step, and the
+DNL, about 1024 times that fraction, scatters by 0.1 LSB with the tolerance
+in both decks. The array-only deck now runs at reltol 3e-5. The full deck
+still runs at 3e-4, since a run at 3e-5 takes 10 to 12 minutes a seed
+instead of 5.

@@ -31,3 +31,10 @@ The second hand-written netlist holds only the own nets of the bootstrap cores (
 | File | Written by | Core figures |
 |---|---|---|
 | extracted_boost.spice | hand | pa gate: join 3.5 fF, replica 3.0 fF; nb boot_top: join less replica -0.8 fF; pb x: 2.3 fF in both, coupled to each other |
+
+The two netlists below hold one small cell, a chain of two branches of two leaves, for the probe-name tests. The flat one names its nets as the sign-off tool names those of an extracted layout that matched the schematic (x1/n becomes x1_n), each net under its highest name.
+
+| File | Written by | Form |
+|---|---|---|
+| probe_schematic.spice | hand | hierarchical, with a continuation line |
+| probe_flat.spice | hand | the same cell flat, with parasitic capacitors |
