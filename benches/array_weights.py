@@ -16,8 +16,6 @@ import phases  # noqa: E402
 import weights  # noqa: E402
 
 PHASE_RESISTANCE = 100
-SCHEMATIC        = ROOT / "circuits" / "array.spice"
-INSTANCE         = "xarr"
 
 # At reltol 3e-4 the carry DNL of this deck moved by 0.02 LSB at tt and
 # 0.09 LSB at ss_cold against tighter runs. At 3e-5 it lies within 0.01 LSB
@@ -40,7 +38,7 @@ def deck_text(sequence, vdd, edges, saves):
         f"* switch phases with clkgen's edges, through {PHASE_RESISTANCE} Ohm",
         *phases.source_lines(sequence, vdd, edges, PHASE_RESISTANCE),
         "",
-        f"{INSTANCE} vdd 0 vref voutp voutn vgp vgn",
+        f"{weights.INSTANCE} vdd 0 vref voutp voutn vgp vgn",
         "+ " + " ".join(ports[:half]),
         "+ " + " ".join(ports[half:]) + " array",
         "",
@@ -58,15 +56,6 @@ def deck_text(sequence, vdd, edges, saves):
     return "\n".join(lines) + "\n"
 
 
-def array_probes():
-    """Probe names of the run's array, whether schematic or extracted."""
-    try:
-        return probes.Probes(SCHEMATIC.read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-                             "array", INSTANCE)
-    except (OSError, probes.NetlistError) as error:
-        raise SystemExit(f"cannot name the array's nets: {error}") from None
-
-
 def simulate_pairs(run_dir, vdd, edges):
     """Pair levels of the weights bench's conversions, array alone.
 
@@ -77,11 +66,8 @@ def simulate_pairs(run_dir, vdd, edges):
     run_dir = Path(run_dir)
     order = weights.conversions()
     sequence = weights.bench_sequence(order)
-    names = array_probes()
-    try:
-        saves = sorted(names.node(node) for node in weights.saved_nodes())
-    except probes.NetlistError as error:
-        raise SystemExit(f"cannot probe the array: {error}") from None
+    names = weights.array_probes()
+    saves = weights.probed_saves(names)
 
     # run
     raw_path = run_dir / "array_weights.raw"

@@ -10,10 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kavringtune import linearity, rawfile, waveform  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from kavringtune import linearity, probes, rawfile, waveform  # noqa: E402
 from sequence import BITS, Sequence, pwl_text  # noqa: E402
+
+SCHEMATIC = ROOT / "circuits" / "array.spice"
+INSTANCE = "xarr"
 
 RATING_V = 1.95
 ONEHOT = [1 << k for k in range(10)]
@@ -272,24 +276,43 @@ def p1_residue(raw, sequence, order):
     return worst
 
 
+def array_probes():
+    """Probe names of the run's array, whether schematic or extracted."""
+    try:
+        return probes.Probes(SCHEMATIC.read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                             "array", INSTANCE)
+    except (OSError, probes.NetlistError) as error:
+        raise SystemExit(f"cannot name the array's nets: {error}") from None
+
+
+def probed_saves(names):
+    try:
+        return sorted(names.node(node) for node in saved_nodes())
+    except probes.NetlistError as error:
+        raise SystemExit(f"cannot probe the array: {error}") from None
+
+
 def simulate_pairs(run_dir, vdd):
     """Run the weights deck in run_dir and return each pair's levels in volts.
 
     Returns the pairs as linearity.dnl_carries takes them, each pair's
-    repeated code-0 level, the raw file, the control sequence and the order
-    of conversions.
+    repeated code-0 level, the raw file read through the schematic's net
+    names, the control sequence and the order of conversions.
     """
     run_dir = Path(run_dir)
     order = conversions()
     sequence = bench_sequence(order)
-    saves = saved_nodes()
-    (run_dir / "weights.sp").write_text(deck_text(sequence, vdd, sorted(saves)))
+    names = array_probes()
+    (run_dir / "weights.sp").write_text(deck_text(sequence, vdd, probed_saves(names)))
     result = subprocess.run(["ngspice", "-b", "-o", "weights.log", "weights.sp"], cwd=run_dir)
     log = (run_dir / "weights.log").read_text(errors="replace")
     if result.returncode != 0 or "error" in log.lower().split("total analysis time")[0].replace("errors=", ""):
         raise SystemExit(f"ngspice failed (exit {result.returncode}); see weights.log")
-    raw = rawfile.read_raw(run_dir / "weights.raw")
-    pairs, repeats = pair_levels(raw, sequence, order)
+    raw = probes.ProbedRaw(rawfile.read_raw(run_dir / "weights.raw"), names)
+    try:
+        pairs, repeats = pair_levels(raw, sequence, order)
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"no pair level: {error}") from None
     return pairs, repeats, raw, sequence, order
 
 

@@ -141,10 +141,11 @@ def test_every_node_of_the_weights_bench_resolves(form):
     names = probes.Probes(schematic, netlist, "array", "xarr")
     resolved = {node: names.node(node) for node in weights.saved_nodes()}
     inner = [node for node in resolved if node.startswith("xarr.")]
-    assert len(inner) == 4 * (3 + 5)
+    plates, join, replica = 4, 9, 8
+    assert len(inner) == 4 * (plates + join + replica)
     if form == "schematic":
         assert all(resolved[node] == node for node in resolved)
     else:
         assert resolved["xarr.xpb.cb_top"] == "xarr.xpb_cb_top"
-        assert resolved["xarr.xna.xjoin.gate"] == "xarr.xna_xjoin_gate"
+        assert resolved["xarr.xna.xjoin.xbs.gate"] == "xarr.xna_xjoin_xbs_gate"
     assert len(set(resolved.values())) == len(resolved)
