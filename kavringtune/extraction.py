@@ -9,7 +9,7 @@ from pathlib import Path
 PAIRS = ("pa", "pb", "na", "nb")
 C_AB_MAX_FF = 0.05
 IMBALANCE_MAX_FF = 0.15
-BOOT_NETS = ("boot_bottom", "boot_top", "gate", "x", "mid")
+BOOT_NETS = ("boot_bottom", "boot_top", "gate", "x", "mid", "knee")
 BOOT_CORES = {"join": "xjoin_xbs", "replica": "xrep_xbs"}
 
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

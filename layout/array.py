@@ -395,7 +395,7 @@ HAND_DRAWN = {
     "ar_unit":    {"xc1": MIM, "xc2": MIM, "xc3": MIM, "xc4": MIM},
     "ar_boost":   {"xmj": NFET, "xcb": MIM, "xtn": NFET, "xtp": PFET, "xbb": NFET,
                    "xbt": PFET, "xmg": PFET, "xxo": PFET, "xxn": NFET, "xxp": PFET,
-                   "xgc": NFET, "xgd": NFET},
+                   "xgc": NFET, "xgd": NFET, "xgk": NFET},
     "ar_inv":     {"xp": PFET, "xn": NFET},
     "ar_dly":     {"xp": PFET, "xn": NFET},
     "ar_nand2":   {"xpa": PFET, "xpb": PFET, "xna": NFET, "xnb": NFET},
@@ -430,14 +430,14 @@ def check_hand_drawn(subcircuits):
 # Bootstrap core, one cell for the join bootstrap and its replica
 # --------------------------------------------------------------------------
 
-BOOT = {"substrate": ["xtn", "xxn", "xbb", "xgd"], "top_well": ["xbt", "xmg", "xxo"],
+BOOT = {"substrate": ["xtn", "xxn", "xbb", "xgd", "xgk"], "top_well": ["xbt", "xmg", "xxo"],
         "vdd_well": ["xtp", "xxp"], "bottom_well": ["xmj"], "mid_well": ["xgc"],
         "capacitor": "xcb"}
 
 # The core's own nodes stay in a band under the row, inside the cell, each
 # track no longer than the block, since every fF on the gate node costs gate
 # drive and must be matched by the replica.
-LOCAL = ("gate", "boot_bottom", "boot_top", "x", "mid")
+LOCAL = ("gate", "boot_bottom", "boot_top", "x", "mid", "knee")
 LOCAL_BAND = 2.7 + (len(LOCAL) - 1) * TRACK_PITCH
 JOG_LEVELS = (0.95, 1.85)
 TOP_PORTS = ("s", "d")
@@ -674,7 +674,7 @@ def set_unit(devices):
 # wiring, which differs because Cb alone carries the replica bootstrap. The
 # lengths come from the extraction and must be set again when the switches
 # or the routing change (make array-retrim prints them).
-TRIM_UM = {"A": 20.055, "B": 14.23}
+TRIM_UM = {"A": 34.545, "B": 14.205}
 TRIM_FF_PER_UM = 0.235
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 

@@ -18,7 +18,10 @@ def test_known_totals(cases):
     assert figures["nb"]["boot_top"]["difference"] == pytest.approx(-0.8, abs=1e-6)
     assert figures["pb"]["x"]["join"] == pytest.approx(2.3, abs=1e-6)
     assert figures["pb"]["x"]["difference"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["na"]["mid"]["join"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["na"]["mid"]["join"] == pytest.approx(2.2, abs=1e-6)
+    assert figures["na"]["knee"]["join"] == pytest.approx(2.2, abs=1e-6)
+    assert figures["na"]["knee"]["difference"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["pa"]["knee"]["replica"] == pytest.approx(2.0, abs=1e-6)
 
 
 def test_worst_pick_in_both_orders(cases):

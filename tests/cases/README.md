@@ -30,4 +30,4 @@ The second hand-written netlist holds only the own nets of the bootstrap cores (
 
 | File | Written by | Core figures |
 |---|---|---|
-| extracted_boost.spice | hand | pa gate: join 3.5 fF, replica 3.0 fF; nb boot_top: join less replica -0.8 fF; pb x: 2.3 fF in both, coupled to each other |
+| extracted_boost.spice | hand | pa gate: join 3.5 fF, replica 3.0 fF; nb boot_top: join less replica -0.8 fF; pb x: 2.3 fF in both, coupled to each other; na join knee and mid: 2.2 fF, coupled to each other |
