@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kavringtune import droop, linearity, rawfile, settling, waveform  # noqa: E402
+from kavringtune import droop, linearity, netnames, rawfile, settling, waveform  # noqa: E402
 
 BITS = 10
 READ_BEFORE = 1e-9
@@ -79,6 +79,14 @@ def wait_window(raw, run):
     return share_end[0] + WAIT_AFTER, clock_edges[run["start"] + HOLD_EDGE] - READ_BEFORE
 
 
+def array_node(path):
+    """Deck name of an inner net of the array, flat where it is extracted."""
+    try:
+        return netnames.node(ARRAY, "array", path)
+    except netnames.NetNameError as error:
+        raise SystemExit(f"array net: {error}") from None
+
+
 def held_droop(raw, run):
     """Change of every unit's level and of the differential pair level in the wait phase."""
     time = raw.scale
@@ -88,12 +96,13 @@ def held_droop(raw, run):
     units = {}
     sides = []
     for side, instance in zip("pn", PAIRS[pair]):
-        node = f"{ARRAY}.{instance}"
-        levels = {unit: droop.held_level(raw[f"v({node}.{unit}_top)"], raw[f"v({node}.{unit}_bottom)"])
+        plates = {(unit, plate): raw[f"v({array_node(f'{instance}.{unit}_{plate}')})"]
+                  for unit in UNITS for plate in ("top", "bottom")}
+        levels = {unit: droop.held_level(plates[(unit, "top")], plates[(unit, "bottom")])
                   for unit in UNITS}
         for unit, level in levels.items():
             units[f"{unit}_{side}"] = droop.change(time, level, start, stop)
-        sides.append(droop.pair_level(*(raw[f"v({node}.{unit}_{plate})"]
+        sides.append(droop.pair_level(*(plates[(unit, plate)]
                                         for unit in UNITS for plate in ("top", "bottom"))))
     differential = droop.change(time, sides[0] - sides[1], start, stop)
     return pair, units, differential, stop - start

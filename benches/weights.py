@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kavringtune import linearity, rawfile, waveform  # noqa: E402
+from kavringtune import linearity, netnames, rawfile, waveform  # noqa: E402
 from sequence import BITS, Sequence, pwl_text  # noqa: E402
 
 RATING_V = 1.95
@@ -42,18 +42,31 @@ PAIRS = ("a", "b")
 SIDES = ("p", "n")
 
 
+def array_node(path):
+    """Deck name of an inner net of the array, whose schematic path is
+    path. An extracted array is flat, with its nets named apart."""
+    try:
+        return netnames.node("xarr", "array", path)
+    except netnames.NetNameError as error:
+        raise SystemExit(f"array net: {error}") from None
+
+
+def plate_node(side, pair, plate):
+    return array_node(f"x{side}{pair}.{plate}")
+
+
 def boot_nodes(side, pair, bootstrap):
     """Node of every bootstrap pin, for the join bootstrap or its replica."""
-    pair_inst = f"xarr.x{side}{pair}"
-    inner = {name: f"{pair_inst}.{bootstrap}.xbs.{name}"
+    pair_inst = f"x{side}{pair}"
+    inner = {name: array_node(f"{pair_inst}.{bootstrap}.xbs.{name}")
              for name in ("gate", "boot_top", "boot_bottom", "x", "mid", "knee")}
     inner.update({"vdd": "vdd", "vss": "0"})
     if bootstrap == "xjoin":
         inner.update({
-            "s": f"{pair_inst}.ca_top",
-            "d": f"{pair_inst}.cb_top",
-            "ton": f"{pair_inst}.xjoin.ton",
-            "tonb": f"{pair_inst}.xjoin.tonb",
+            "s": plate_node(side, pair, "ca_top"),
+            "d": plate_node(side, pair, "cb_top"),
+            "ton": array_node(f"{pair_inst}.xjoin.ton"),
+            "tonb": array_node(f"{pair_inst}.xjoin.tonb"),
             "xon": f"p2_{pair}",
             "bbw": f"p2wb_{pair}",
             "gdw": f"p2wb_{pair}",
@@ -63,16 +76,16 @@ def boot_nodes(side, pair, bootstrap):
         })
     else:
         inner.update({
-            "s": f"{pair_inst}.cb_top",
-            "d": f"{pair_inst}.cb_top",
+            "s": plate_node(side, pair, "cb_top"),
+            "d": plate_node(side, pair, "cb_top"),
             "ton": "vdd",
             "tonb": "0",
-            "xon": f"{pair_inst}.xrep.rab",
+            "xon": array_node(f"{pair_inst}.xrep.rab"),
             "bbw": "0",
             "gdw": f"ra_{pair}",
-            "pre": f"{pair_inst}.xrep.pre",
+            "pre": array_node(f"{pair_inst}.xrep.pre"),
             "bbs": "vref",
-            "gds": f"{pair_inst}.xrep.rab",
+            "gds": array_node(f"{pair_inst}.xrep.rab"),
         })
     return inner
 
@@ -139,8 +152,8 @@ def pair_level(raw, pair, t0, t1):
     time = raw.scale
     level = 0.0
     for side, sign in (("p", 1.0), ("n", -1.0)):
-        top = raw[f"v(xarr.x{side}{pair}.cb_top)"]
-        bottom = raw[f"v(xarr.x{side}{pair}.cb_bottom)"]
+        top = raw[f"v({plate_node(side, pair, 'cb_top')})"]
+        bottom = raw[f"v({plate_node(side, pair, 'cb_bottom')})"]
         level += sign * waveform.mean_between(time, top - bottom, t0, t1)
     return level
 
@@ -188,7 +201,7 @@ def saved_nodes():
     saves = {"vdd", "vref"}
     for side in SIDES:
         for pair in PAIRS:
-            saves |= {f"xarr.x{side}{pair}.{plate}"
+            saves |= {plate_node(side, pair, plate)
                       for plate in ("ca_top", "ca_bottom", "cb_top", "cb_bottom")}
             for bootstrap in BOOTSTRAPS:
                 saves |= {n for n in boot_nodes(side, pair, bootstrap).values() if n != "0"}
@@ -227,8 +240,8 @@ def p2_residue(raw, sequence, order):
         windows = [(sequence.edge(index, cycle), sequence.edge(index, cycle) + sequence.period / 2)
                    for cycle in range(1, BITS + 1)]
         for side in SIDES:
-            a = raw[f"v(xarr.x{side}{pair}.ca_top)"]
-            b = raw[f"v(xarr.x{side}{pair}.cb_top)"]
+            a = raw[f"v({plate_node(side, pair, 'ca_top')})"]
+            b = raw[f"v({plate_node(side, pair, 'cb_top')})"]
             try:
                 ratio, cycle = waveform.share_residue(time, a, b, windows, RESIDUE_FLOOR_V,
                                                      RESIDUE_SPAN_S)
@@ -253,7 +266,8 @@ def p1_residue(raw, sequence, order):
     worst = (0.0, "")
     for index, (code, pair) in enumerate(order):
         for side in SIDES:
-            plate = raw[f"v(xarr.x{side}{pair}.ca_top)"] - raw[f"v(xarr.x{side}{pair}.ca_bottom)"]
+            plate = raw[f"v({plate_node(side, pair, 'ca_top')})"] - \
+                raw[f"v({plate_node(side, pair, 'ca_bottom')})"]
             for cycle in range(BITS):
                 bit = (code >> cycle) & 1
                 target = vref if bit != (side == "n") else 0.0 * vref
