@@ -38,3 +38,5 @@ The two netlists below hold one small cell, a chain of two branches of two leave
 |---|---|---|
 | probe_schematic.spice | hand | hierarchical, with a continuation line |
 | probe_flat.spice | hand | the same cell flat, with parasitic capacitors |
+
+| extracted_boost.spice | hand | pa gate: join 3.5 fF, replica 3.0 fF; nb boot_top: join less replica -0.8 fF; pb x: 2.3 fF in both, coupled to each other; na join knee and mid: 2.2 fF, coupled to each other |
