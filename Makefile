@@ -4,6 +4,7 @@
 
 PYTHON   ?= python3
 CONFIG   := signoff/kavringtune.toml
+CONFIGS  := $(CONFIG) signoff/array.toml
 PACKAGES := numpy scipy matplotlib pytest klayout
 
 .PHONY: all run check test signoff clean packages
@@ -41,8 +42,9 @@ run: packages all
 test: packages
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even when an earlier one fails.
 signoff: packages all layout
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -400,7 +400,7 @@ HAND_DRAWN = {
     "ar_dly":     {"xp": PFET, "xn": NFET},
     "ar_nand2":   {"xpa": PFET, "xpb": PFET, "xna": NFET, "xnb": NFET},
     "ar_boot":    {"xd1": "ar_dly", "xd2": "ar_dly", "xen": "ar_nand2", "xeni": "ar_inv",
-                   "xbs": "ar_boost"},
+                   "xxg": "ar_nand2", "xbs": "ar_boost"},
     "ar_replica": {"xri": "ar_inv", "xrd1": "ar_dly", "xrd2": "ar_dly", "xps": PFET,
                    "xbs": "ar_boost"},
     "ar_pair":    {"xca": "ar_unit", "xcb": "ar_unit", "xta": NFET, "xtb": NFET,
@@ -556,8 +556,8 @@ PAIR_B_SIDE = ["xvb", "xrb", "xgb", "xobn", "xtb"]
 PAIR_PFETS = ["xoap", "xobp"]
 
 # Gates of the join bootstrap and of the replica, drawn outside their core
-JOIN_GATES = {"pfets": ["xeni.xp", "xen.xpb", "xen.xpa", "xd2.xp", "xd1.xp"],
-              "nfets": ["xeni.xn", "xen.xnb", "xen.xna", "xd2.xn", "xd1.xn"]}
+JOIN_GATES = {"pfets": ["xxg.xpb", "xxg.xpa", "xeni.xp", "xen.xpb", "xen.xpa", "xd2.xp", "xd1.xp"],
+              "nfets": ["xxg.xnb", "xxg.xna", "xeni.xn", "xen.xnb", "xen.xna", "xd2.xn", "xd1.xn"]}
 REPLICA_GATES = {"pfets": ["xps", "xrd2.xp", "xrd1.xp", "xri.xp"],
                  "nfets": ["xrd2.xn", "xrd1.xn", "xri.xn"]}
 
@@ -674,7 +674,7 @@ def set_unit(devices):
 # wiring, which differs because Cb alone carries the replica bootstrap. The
 # lengths come from the extraction and must be set again when the switches
 # or the routing change (make array-retrim prints them).
-TRIM_UM = {"A": 34.545, "B": 14.205}
+TRIM_UM = {"A": 33.255, "B": 13.955}
 TRIM_FF_PER_UM = 0.235
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
