@@ -290,3 +290,32 @@ diffusion across the gate, and back. Moving the contacts 1 um from the
 gate only brought it to 0.035 fF. The gate contact's li now runs over the
 whole channel, where it shields the two sides from each other, and C_ab
 is 0.016 fF and 0.010 fF.
+
+27 The weights bench lost the array's inner nets
+=================================================
+
+The first weights run on the extracted array stopped with no vector
+``v(xarr.xpb.cb_top)`` in its raw file. The extraction is flat, so that
+net is ``xpb_cb_top`` inside the array, and ngspice drops a ``.save`` of a
+node it does not know without a word. signoff renames such probes only in
+the decks that it runs itself, and the weights bench writes its own. The
+bench and the top bench's droop reading now take each inner net's name
+from the simulated netlist (``kavringtune/netnames.py``), which keeps the
+schematic's dotted path in a hierarchy and joins it with underscores in a
+flat extraction.
+
+28 The extracted array's join switch opens too late
+====================================================
+
+With its names mended, the weights bench on the extracted array gave
+86.7 LSB of DNL at tt, 127 LSB between the pairs' zero levels and a
+radix near 0.535, against 2.76 LSB on the schematic. The p2_a net carries
+127 fF of extracted wiring, which the schematic never estimated, so P2
+falls over about 2 ns, and the join bootstrap's ton falls about 1 ns
+after p2wb_a has risen. In that window xbb grounds boot_bottom while xtn
+and xtp still tie it to Ca's top, and the join switch's gate (11.2 fF of
+wiring, discharged to a threshold above ground) is still near 1.8 V, so
+Cb's top is pulled down by up to 100 mV with Ca's. The bootstrap also
+lifts the gate only 1.2 V above its source, against 1.6 V on the
+schematic. The fix is in the schematic (clkgen's P2 drivers and the
+order in which ton, the gate and xbb turn off) and stands as an open row.

@@ -27,10 +27,12 @@ folded-cascode OTA into the 1 pF load. Full scale is +-0.6 V differential
 ## 1 Results
 
 The table below gives the figures of the CI run (`signoff run
-signoff/kavringtune.toml`, which `.ci/run` calls) on a clean clone. Every
-transistor figure comes from the schematic with estimated wire loads, since
-nothing is drawn yet, and the model figures come from the real-number model
-with bit weights simulated on the schematic. Mode 0 is acquisition
+signoff/kavringtune.toml`, which `.ci/run` calls) on a clean clone. That
+run simulated the array's schematic, so every transistor figure in these
+tables comes from the schematic with estimated wire loads, and the model
+figures come from the real-number model with bit weights simulated on the
+schematic. Every bench now simulates the extracted array, whose first
+figures are given with the layout below. Mode 0 is acquisition
 (1 MS/s) and mode 1 tracking (125 kS/s). Two figures in a corner's column
 are mode 0 / mode 1.
 
@@ -103,7 +105,8 @@ channel the top-plate tracks run between VREF guard tracks under a VREF
 met3 plane, and the top-plate stubs cross it on met4 inside VREF fill. The
 switches sit in a row beside the channel, with the Cb side mirroring the
 Ca side. The bootstrap core (`ar_boost`) is one cell, placed as drawn for
-the join bootstrap and mirrored for the replica, with its own nodes routed
+the join bootstrap and mirrored for the replica, with its own nodes
+(gate, boot_bottom, boot_top, x, mid and the discharge diode's knee) routed
 inside it and its top-plate descents planned once, so the replica carries
 exactly the join bootstrap's wiring. Its isolated p-wells share one deep
 n-well whose ring is VDD, and Magic extracts their junctions as plain
@@ -117,25 +120,29 @@ p2b_a (p2b_b) drives nothing inside the array, keeps a labelled piece of
 met3, and netgen matches it as an unconnected pin.
 
 The drawn array passes KLayout and Magic DRC and matches its schematic in
-Magic and netgen, 252 devices and 33 ports (`signoff run
-signoff/array.toml --only drc,lvs,pex`). The table below gives its
+Magic and netgen, 260 devices and 33 ports, and LVS catches the planted
+layout fault (`signoff run signoff/array.toml --only drc,lvs,pex,faults
+-j 2`). The table below gives its
 extracted top-plate figures from `make array-report`, which runs `signoff
 extract` and `kavringtune/extraction.py`.
 
 | Pair | C_ab (fF) | Cpa (fF) | Cpb (fF) | Cpa - Cpb (fF) |
 |---|---|---|---|---|
-| pa, na | 0.016 | 154.26 | 154.26 | -0.003 |
-| pb, nb | 0.010 | 168.71 | 168.72 | -0.008 |
+| pa, na | 0.016 | 156.78 | 156.79 | -0.006 |
+| pb, nb | 0.010 | 169.90 | 169.90 | -0.001 |
 | bound | 0.05 | | | 0.15 |
 
-The total extracted wiring is 5064 fF and the area 63100 um2. The
+The total extracted wiring is 5111 fF and the area 64013 um2. The
 top-plate figures count every net but the MIM itself. They hold about
 42 fF of wiring from each top plate to its own bottom plate, which adds to
-the unit, and 112 fF (pair A) to 126 fF (pair B) to other nets, 80 fF to
-92 fF of it to VREF. The imbalance is taken out by a trim track on the
+the unit, and 114 fF (pair A) to 127 fF (pair B) to other nets, 82 fF to
+93 fF of it to VREF. The imbalance is taken out by a trim track on the
 lighter plate of each pair (`TRIM_UM` in the script, about 0.23 fF per
 um). Its lengths must be set again whenever the switches or the routing
 change, and `make array-retrim` prints them from a fresh extraction. The
+trims are now 34.545 um (pair A) and 14.205 um (pair B). Pair A's trim
+grew by 14.5 um when the core gained its diode, because the wider core moved
+pair A's Cb switch risers apart, where each sees more VREF fill. The
 join switch (1.5 um) takes its gate contact on li over the whole channel,
 which shields its source contact from its drain diffusion, since the
 coupling between them is counted in C_ab.
@@ -147,20 +154,52 @@ cell mirrored.
 
 | Net | Join A (fF) | Replica A (fF) | A, join - replica | Join B (fF) | Replica B (fF) | B, join - replica |
 |---|---|---|---|---|---|---|
-| boot_bottom | 18.66 | 18.67 | -0.013 | 18.66 | 18.67 | -0.005 |
-| boot_top | 12.69 | 12.67 | +0.019 | 12.69 | 12.70 | -0.015 |
-| gate | 10.52 | 10.52 | +0.000 | 10.52 | 10.52 | -0.001 |
-| x | 9.17 | 9.17 | -0.000 | 9.18 | 9.18 | -0.001 |
-| mid | 5.51 | 5.51 | +0.001 | 5.51 | 5.51 | -0.001 |
+| boot_bottom | 19.39 | 19.38 | +0.003 | 19.39 | 19.40 | -0.005 |
+| boot_top | 12.97 | 12.98 | -0.008 | 12.97 | 12.99 | -0.015 |
+| gate | 11.19 | 11.19 | +0.000 | 11.19 | 11.19 | -0.001 |
+| x | 9.75 | 9.75 | -0.000 | 9.75 | 9.76 | -0.001 |
+| mid | 5.88 | 5.87 | +0.001 | 5.88 | 5.88 | -0.001 |
+| knee | 1.97 | 1.97 | -0.000 | 1.97 | 1.97 | -0.000 |
 
-Two figures of the extraction stay open. The wiring between a top plate
-and its own bottom plate differs between Ca and Cb by -0.84 fF in pair A
-and +0.25 fF in pair B, a systematic ratio error of up to 0.1% that the
-trim does not take out. The bootstrap's own nodes carry 5.5 fF (mid) to
-18.7 fF (boot_bottom) of wiring and the join switch's gate 10.5 fF,
-against the 1 fF to 2.5 fF that the schematic once estimated, and the
-gate drive on the extracted array is not simulated yet. The picture below
-is generated by `make layout-picture`.
+The wiring between a top plate and its own bottom plate differs between
+Ca and Cb by -0.81 fF in pair A and +0.25 fF in pair B, a systematic
+ratio error of up to 0.1% that the trim does not take out. The
+bootstrap's own nodes carry 2.0 fF (knee) to 19.4 fF (boot_bottom) of
+wiring and the join switch's gate 11.2 fF, against the 1 fF to 2.5 fF
+that the schematic once estimated.
+
+The extracted array replaces the schematic in every bench of
+`signoff/kavringtune.toml`. A bench names the array's inner nets by their
+schematic paths (v(xarr.xpa.cb_top)). signoff renames them in the decks
+that it runs, but the weights bench writes its own deck, so it and the top
+bench's post-processing take the name from the simulated netlist through
+`kavringtune/netnames.py`, where the flat extraction calls that net
+xpa_cb_top. The table below gives the first runs at tt on the nominal
+seed (`signoff sim signoff/kavringtune.toml BENCH --corner tt --samples 0
+-j 1`, and the same with `--schematic`).
+
+| Bench | Figure | Extracted array | Schematic | Run time, extracted |
+|---|---|---|---|---|
+| loop | dm_pm_deg, mode 0 / 1 | 84.5 / 85.9 | 82.2 / 83.5 | 3 min 28 s |
+| loop | cm_pm_deg, mode 0 / 1 | 80.9 / 82.5 | 72.3 / 77.7 | |
+| weights | dnl_lsb | 86.7 | 2.76 | 7 min 4 s |
+| weights | lsb_mv | 0.822 | 1.147 | |
+| weights | pair_offset_lsb | 127.3 | 0.02 | |
+| weights | boot_vmax_v | 1.91 | 2.19 | |
+
+The loop is stable on the extracted array, but the extracted array does
+not convert. At the end of each P2 the extracted p2_a net (127 fF of
+wiring, 168 fF on p2_b) slows the falling edge to about 2 ns, and the
+join bootstrap's ton falls about 1 ns after p2wb_a has risen. In that
+window xbb grounds boot_bottom while xtn and xtp still tie it to Ca's top,
+and the join switch's gate, which carries 11.2 fF of wiring and stops a
+threshold above ground, is still near 1.8 V. Ca's top is pulled down, and
+Cb's top follows by up to 100 mV through the join switch. The bootstrap
+lifts the gate only 1.2 V above its source, against 1.6 V on the
+schematic. This needs a change of the schematic (clkgen's P2 drivers and
+the order in which ton, the gate and xbb turn off) and stands in
+`signoff/pending`. The picture below is generated by `make
+layout-picture`.
 
 ![array layout](doc/array_layout.png)
 

@@ -31,3 +31,9 @@ The second hand-written netlist holds only the own nets of the bootstrap cores (
 | File | Written by | Core figures |
 |---|---|---|
 | extracted_boost.spice | hand | pa gate: join 3.5 fF, replica 3.0 fF; nb boot_top: join less replica -0.8 fF; pb x: 2.3 fF in both, coupled to each other; na join knee and mid: 2.2 fF, coupled to each other |
+
+The last netlist is a cut-down hierarchy in the form of the schematic (array, pair, join bootstrap and core), against which the flat extractions above are named. An inner net keeps its dotted path in the hierarchy and becomes one underscored name in a flat extraction.
+
+| File | Written by | Nets |
+|---|---|---|
+| array_hierarchy.spice | hand | xpa.cb_top, xpa.xjoin.late1 and xpa.xjoin.xbs.gate in array |
