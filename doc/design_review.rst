@@ -142,3 +142,77 @@ unless the row says otherwise.
        wait phase.
      - weights bench, dnl_lsb over both pairings. P3 mismatch is listed as
        pending.
+   * - L1
+     - At ss_cold a P2 that starts with 591 mV between Ca's and Cb's tops
+       ends with 0.85 mV left, a time constant near 2.7 ns against the
+       1.7 ns budget, which is the whole 1.99 radix and -4.18 LSB of DNL.
+     - serious
+     - Join switch 1.5 um (was 0.42 um), switches to VREF on the top and
+       bottom plates 4 um (the P1 loop had 2.4 ns), and a transmission
+       gate that lets boot_bottom settle within P2 (failure notes 19 to
+       21). The weights bench prints the worst P2 and P1 residues.
+     - weights bench at ss_cold, nominal seed, schematic: p2_residue
+       4.0e-3 before, 2.6e-4 to 8e-4 after, and p1_residue 8e-4 before,
+       5e-5 to 5e-4 after. The carry DNL there is 0.69 LSB on the
+       schematic. The extracted array's figures are in the README.
+   * - L2
+     - Over 20 seeds at tt the carry DNL spread from 0.21 to 1.20 LSB, with
+       a pair offset of sigma 0.31 LSB and about 0.05 LSB of spread on every
+       weight, far above what the capacitors' 466 ppm predicts.
+     - serious
+     - Part of the spread is the simulator's own: at reltol 3e-4 a node near
+       1 V settles anywhere within about 0.3 mV, and the full deck's carry
+       DNL moved by 0.05 LSB and its bootstrap voltage by 0.12 V between
+       3e-4 and 3e-5 on one seed (failure note 30). The array-only deck
+       now runs at 3e-5. The pair offset and the spread have not been
+       separated into simulator and circuit parts yet.
+     - dnl_carries row over 20 seeds (open).
+   * - L3
+     - In the top bench the first conversion of each pair sat about 0.5 mV
+       below later conversions of the same code, and the weights bench hid
+       that with two warm-up conversions.
+     - serious
+     - The warm-up conversions are gone: the weights bench converts code 0
+       on each pair first and last and prints first_conversion_lsb. The
+       top-bench offset was a memory of the previous output held on the
+       OTA inputs, which now reset to VREF between output phases (failure
+       note 23).
+     - first_conversion row (at most 0.1 LSB, 20 seeds) and the array's
+       own first_conversion_drawn row. A top run with codes 0 and 1023
+       three times each gave code 0 within 0.02 mV and code 1023 within
+       0.07 mV of each other after the reset.
+   * - L4
+     - The bootstrap devices reach 2.01 V over the seeds at tt and 2.05 V
+       at ff_hot against the 1.95 V rating.
+     - serious
+     - The gate's discharge stops a threshold above ground, x stays low
+       until boot_bottom is grounded, and the transmission gate closes only
+       after the gate has joined boot_top (failure notes 22 and 24). Kicks
+       of about 0.1 V on the weakly held nodes at turn-on (x, ton, tonb,
+       the replica's x) remain.
+     - bootstrap_rating row (weights bench, 20 seeds at tt) and
+       bootstrap_rating_drawn (array bench, every corner). Open.
+   * - L5
+     - Tracking at ff_hot put the full scale 2.5 % short and code 512
+       2.7 mV high (function 2.66 LSB).
+     - serious
+     - The top bench now prints the droop of the held units and the drift
+       of the OTA inputs. The droop showed Cb lifted by 11 to 35 mV through
+       the replica's x-lift PMOS (failure note 13). The replica's charging
+       paths are now cut from VDD outside the accumulator reset.
+     - top bench at ff_hot in tracking: fit 2.66 LSB before and 0.33 LSB
+       after the first fix (schematic). The CI figures are in the README.
+   * - L6
+     - ``make run`` in a fresh clone stopped at ``import matplotlib``.
+     - minor
+     - The Makefile's ``packages`` target installs the Python packages the
+       project imports, and ``run``, ``test`` and ``signoff`` depend on it.
+     - ``make run`` in a fresh clone with an empty HOME, exit 0.
+   * - L7
+     - The weights bench is the longest run of CI, 4 to 10 minutes a seed.
+     - minor
+     - The array-only deck on corner-measured phases takes about 2 minutes
+       but lies 0.24 LSB from the full deck at ss_cold, outside the
+       0.02 LSB that a replacement must meet, so the weights bench still
+       runs array and clkgen (R5).
+     - CI wall time printed by ``.ci/run``, in the README with the load.
