@@ -59,7 +59,7 @@ def boot_nodes(side, pair, bootstrap):
             "ton": f"{pair_inst}.xjoin.ton",
             "tonb": f"{pair_inst}.xjoin.tonb",
             "xon": f"{pair_inst}.xjoin.xon",
-            "bbw": f"p2wb_{pair}",
+            "bbw": f"{pair_inst}.xjoin.late1",
             "gdw": f"p2wb_{pair}",
             "pre": "vdd",
             "bbs": "0",

@@ -81,19 +81,21 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.8
 
 * Join bootstrap. The bottom-plate gate closes two slow stages after P2
 * rises, so the gate has joined boot_top before boot_top is lifted above
-* VDD, and opens as soon as P2 falls. x stays low from P2 to the end of the
-* wide window, so the gate rides with boot_top while offw grounds
-* boot_bottom and the join switch never sees its gate high over a grounded
-* bulk. Static gates drive ton, tonb and xon, since a slow stage's output
-* is kicked above VDD by the transmission gate's overlap. on and onb are
-* P2, offw is low over a wider window than P2.
+* VDD, and opens as soon as P2 falls. boot_bottom is grounded one slow
+* stage after P2 falls and released one stage after P2 rises, both timed
+* from the same edge of P2 as the bottom-plate gate, so the gate is open
+* first however slowly P2 falls. x stays low to the end of the wide window,
+* so the join switch's gate rides down with boot_top and never sits high
+* over a grounded bulk. Static gates drive ton, tonb and xon, since a slow
+* stage's output is kicked above VDD by the transmission gate's overlap.
+* on and onb are P2, offw is low over a wider window than P2.
 .subckt ar_boot vdd vss s d on onb offw
 xd1 on late1 vdd vss ar_dly
 xd2 late1 late vdd vss ar_dly
 xen on late tonb vdd vss ar_nand2
 xeni tonb ton vdd vss ar_inv
 xxg onb offw xon vdd vss ar_nand2
-xbs vdd vss s d ton tonb xon offw offw vdd vss vss ar_boost
+xbs vdd vss s d ton tonb xon late1 offw vdd vss vss ar_boost
 .ends ar_boot
 
 * Replica of the join bootstrap on Cb's top, held on with its capacitor

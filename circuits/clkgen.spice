@@ -33,6 +33,19 @@ xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends cg_nand3
 
+* four-fold gates for the array's P2 lines, which carry about 150 fF of wiring
+.subckt cg_inv4 a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends cg_inv4
+
+.subckt cg_nand2x4 a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.742 as=0.742 pd=5.7 ps=5.7
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.742 as=0.742 pd=5.7 ps=5.7
+.ends cg_nand2x4
+
 .subckt cg_nor2 a b y vdd vss
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -84,9 +97,9 @@ xrn wn p3w refn vdd vss cg_nor2
 xrb p3w refb vdd vss cg_inv
 
 * join, and the wide window that holds the bootstrap resets off
-xp2n f2 en2 p2b vdd vss cg_nand2
-xp2 p2b p2 vdd vss cg_inv
-xw2 w2 en2 p2wb vdd vss cg_nand2
+xp2n f2 en2 p2b vdd vss cg_nand2x4
+xp2 p2b p2 vdd vss cg_inv4
+xw2 w2 en2 p2wb vdd vss cg_nand2x4
 .ends cg_pair
 
 * --------------------------------------------------------------------------
