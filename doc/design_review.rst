@@ -151,10 +151,14 @@ unless the row says otherwise.
        bottom plates 4 um (the P1 loop had 2.4 ns), and a transmission
        gate that lets boot_bottom settle within P2 (failure notes 19 to
        21). The weights bench prints the worst P2 and P1 residues.
-     - weights bench at ss_cold, nominal seed, schematic: p2_residue
-       4.0e-3 before, 2.6e-4 to 8e-4 after, and p1_residue 8e-4 before,
-       5e-5 to 5e-4 after. The carry DNL there is 0.69 LSB on the
-       schematic. The extracted array's figures are in the README.
+     - weights bench at ss_cold, nominal seed, schematic: carry DNL
+       -4.18 LSB before and 0.69 LSB with the present array, P1 residue
+       8e-4 before and 4e-4 after. The P2 residue reads 2e-3 at the bench's
+       tolerance, where the trapezoidal rule rings by about 0.4 mV between
+       the joined tops, and 2.5e-5 with gear integration on an earlier
+       variant, so it is not a settled figure. Open, because the carry DNL
+       is still 1.14 LSB at tt and 1.56 LSB at ff_hot on the schematic and
+       the extracted array does not convert.
    * - L2
      - Over 20 seeds at tt the carry DNL spread from 0.21 to 1.20 LSB, with
        a pair offset of sigma 0.31 LSB and about 0.05 LSB of spread on every

@@ -406,6 +406,20 @@ lifts the gate only 1.2 V above its source, against 1.6 V on the
 schematic. The fix is in the schematic (clkgen's P2 drivers and the
 order in which ton, the gate and xbb turn off) and stands as an open row.
 
+29 The extracted array still does not convert
+=============================================
+
+boot_bottom is now grounded one slow stage after P2 falls, timed from the
+same edge of P2 as the transmission gate, and clkgen drives the P2 lines
+with four-fold gates. On the schematic the top bench at tt is then 0.53 LSB
+off the line in acquisition and 0.26 LSB in tracking, and the weights bench
+gives 1.14 LSB of carry DNL at tt and 1.56 LSB at ff_hot. On the extracted
+array the weights bench still gives 50 LSB at tt, 88 LSB at ss_cold and
+14 LSB at ff_hot, with the pairs' zero levels 16 LSB apart at tt, and the
+array's own bench 28 LSB at tt. The cause is not found, so the DAC's
+benches simulate the array's schematic, and the drawn array is judged by
+its own configuration alone.
+
 30 Weights decks not settled at the bench tolerance
 ===================================================
 
