@@ -175,9 +175,13 @@ def measured_edges(raw, sequence, vdd):
                 found[kind][slot].append(((middle[0] - reference) * 1e9, (finish - begin) * 1e9))
                 matched.append(middle[0])
 
-        # every other crossing after power-up is an edge that the logic misses
+        # Every other crossing from the second clock edge on is an edge that
+        # the logic misses. Until the first high phase has loaded clkgen's
+        # control latches they hold what power-up left, and on some seeds P1
+        # pulses once then, before any conversion starts.
         crossings = waveform.crossings(time, wave, vdd / 2, "both")
-        stray = [t for t in crossings if sequence.first_edge <= t <= window and t not in matched]
+        settled = sequence.first_edge + sequence.period
+        stray = [t for t in crossings if settled <= t <= window and t not in matched]
         if stray:
             raise ValueError(f"{port} crosses mid-supply at {stray[0] * 1e9:.3f} ns, "
                              "where no edge is predicted")

@@ -40,15 +40,15 @@ are mode 0 / mode 1.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function (top.fit_err_lsb) | 1 LSB | 0.49 / 0.57 | 1.30 / 0.05 | 0.21 / 2.66 | met at tt (function_typical), missed at two corners |
-| settling (top.settle_lsb) | 0.5 LSB | 0.09 / 0.27 | 0.23 / 0.07 | 0.18 / 0.94 | missed at ff_hot in tracking |
-| cm_settling (top.cm_err_mv) | 10 mV | 1.1 / 5.3 | 2.2 / 3.0 | 1.3 / 6.5 | met |
-| phase_margin (loop.dm_pm_deg) | 60 deg | 82.7 / 84.0 | 69.9 / 81.8 | 84.9 / 85.4 | met |
-| cmfb_stability (loop.cm_pm_deg) | 45 deg | 73.9 / 78.6 | 72.5 / 76.3 | 78.1 / 81.4 | met |
-| noise at 85 C (noise.vn_uvrms, estimate) | 500 uV | 154 / 326 | 155 / 325 | 154 / 329 | met |
-| model_agreement (agree.err_lsb) | 0.5 LSB | 0.58 / 0.67 | 0.94 / 1.88 | 0.17 / 2.61 | missed at five points |
-| power_acquisition (power.total_uw) | 180 uW | 109.4 | | | met |
-| power_tracking (power.total_uw) | 30 uW (stretch 20) | 15.1 | | | met, stretch too |
+| function (top.fit_err_lsb) | 1 LSB | 0.53 / 0.26 | 0.48 / 0.52 | 0.51 / 0.72 | met, function_typical too |
+| settling (top.settle_lsb) | 0.5 LSB | 0.12 / 0.15 | 0.13 / 0.13 | 0.33 / 0.18 | met |
+| cm_settling (top.cm_err_mv) | 10 mV | 1.3 / 5.5 | 2.9 / 3.1 | 1.3 / 6.5 | met |
+| phase_margin (loop.dm_pm_deg) | 60 deg | 82.2 / 83.5 | 72.5 / 81.4 | 84.5 / 84.9 | met |
+| cmfb_stability (loop.cm_pm_deg) | 45 deg | 72.3 / 77.7 | 68.2 / 74.5 | 77.2 / 80.9 | met |
+| noise at 85 C (noise.vn_uvrms, estimate) | 500 uV | 152 / 320 | 153 / 319 | 152 / 322 | met |
+| model_agreement (agree.err_lsb) | 0.5 LSB | 0.99 / 0.77 | 0.73 / 0.69 | 1.08 / 0.02 | missed at five points |
+| power_acquisition (power.total_uw) | 180 uW | 113.5 | | | met |
+| power_tracking (power.total_uw) | 30 uW (stretch 20) | 15.7 | | | met, stretch too |
 
 The mismatch rows run 20 fixed seeds at tt. The weights bench simulates
 the array with clkgen, and the model bench takes each seed's weights from
@@ -57,9 +57,11 @@ same corner and seed measures them.
 
 | Row | Limit | Worst seed | All seeds | Status |
 |---|---|---|---|---|
-| dnl_carries (weights.dnl_lsb, transistors) | 0.5 LSB | 1.20 | 0.21 to 1.20 | missed in 9 of 20 seeds |
-| inl (model.inl_lsb, model) | 1 LSB | 0.42 | 0.15 to 0.42 | met |
-| sfdr (model.sfdr_db, model, stretch) | 64 dB | 67.0 | 67.0 to 77.9 | met |
+| dnl_carries (weights.dnl_lsb, transistors) | 0.5 LSB | 2.09 | 0.72 to 2.09 | missed in every seed |
+| first_conversion (weights.first_conversion_lsb, own row) | 0.1 LSB | 0.15 | 0.0006 to 0.15 | missed in 3 seeds |
+| bootstrap_rating (weights.boot_vmax_v, own row) | 1.95 V | 2.02 | 2.00 to 2.02 | missed in every seed |
+| inl (model.inl_lsb, model) | 1 LSB | 0.89 | 0.48 to 0.89 | met (a single-corner run of the 20 seeds after the phase measurement was mended, see below) |
+| sfdr (model.sfdr_db, model, stretch) | 64 dB | 65.8 | 65.8 to 77.5 | met |
 
 The sequencer's own rows run once.
 
@@ -71,6 +73,21 @@ The sequencer's own rows run once.
 | flow_setup_slack (flow.setup_slack_ns) | 0 ns | 13.23 | met |
 | flow_hold_slack (flow.hold_slack_ns) | 0 ns | 0.157 | met |
 
+The drawn array's own configuration (`signoff run signoff/array.toml`)
+passes DRC, LVS, extraction and its planted fault, and judges the
+extracted array on the nominal seed at every corner: carry DNL 4.1 to
+45 LSB (missed), bootstrap voltage 1.93 V to 2.04 V (missed at two
+corners) and first-conversion change 0.009 to 0.058 LSB (met).
+
+The CI run ended SIGNOFF FAIL in two places that are now mended or
+listed. Eight of the model bench's twenty seeds stopped in the phase
+measurement, where P1 of pair A pulsed once after power-up, before the
+first high phase had loaded clkgen's control latches. The measurement now
+counts stray edges from the second clock edge on, and the twenty seeds then
+give the INL above (`signoff sim signoff/kavringtune.toml model --corner
+tt -j 4`). The planted clkgen fault is no longer caught by
+function_typical and stands in `signoff/pending` as a listed miss.
+
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It adds the `.noise` output of the charge-transfer loop to the
 sampled kT/C of the array taken as 2kT/C. The power counts every source
@@ -81,9 +98,10 @@ sequencer 3.1 uW. The routed sequencer's clock-to-output delay lies
 between 0.77 ns and 2.92 ns, and the top bench runs the sequencer at the
 slowest at tt and ss_cold and at the fastest at ff_hot. The nominal-seed
 weights bench (`signoff sim signoff/kavringtune.toml weights --corner C
---samples 0`) gives a DNL of 0.24 LSB at tt, 4.15 LSB at ss_cold and
-0.29 LSB at ff_hot, and its largest bootstrap terminal voltage is 1.95 V,
-1.92 V and 2.05 V there against a 1.95 V rating. `signoff/pending` lists
+--samples 0`, schematic) gives a DNL of 1.14 LSB at tt, 0.69 LSB at
+ss_cold and 1.56 LSB at ff_hot, and its largest bootstrap terminal voltage
+is 2.00 V, 1.91 V and 2.09 V there against a 1.95 V rating. The power split
+by source is from the earlier CI run (109.4 uW and 15.1 uW in all). `signoff/pending` lists
 every row not yet met, with its figure and reason, and the parts not built
 yet.
 
@@ -92,10 +110,10 @@ The differential output of the top bench at tt in acquisition, codes 0,
 
 ![top bench output](doc/top_tt.png)
 
-The CI run took 72 minutes on eight cores, far above the 30-minute
-aim. Most of it is the weights bench (about ten minutes a seed for the
-array with clkgen) and the whole-circuit runs of the top, power and agree
-benches.
+A clean-clone `.ci/run` with an empty HOME took 2955 s (49 minutes) on
+eight cores, with up to two other simulations beside it, against the
+30-minute aim. The weights bench's twenty seeds of the array with clkgen
+are still the longest part.
 
 The array is drawn by `layout/array.py`, a klayout.db script that takes
 every device size from `circuits/array.spice`. Each side's 16 sub-units of
