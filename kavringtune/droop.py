@@ -4,25 +4,10 @@
 
 import numpy as np
 
-from kavringtune.waveform import finite_scalar, trace, value_at
+from kavringtune.waveform import trace, value_at, window
 
 
 MIN_POINTS = 3
-
-
-# ----------------------------------------------------------------------------
-# Window checks
-# ----------------------------------------------------------------------------
-
-def _window(t, t0, t1):
-    t0 = finite_scalar(t0, "t0")
-    t1 = finite_scalar(t1, "t1")
-    if t1 <= t0:
-        raise ValueError(f"empty window {t0:g} .. {t1:g}")
-    if t0 < t[0] or t1 > t[-1]:
-        raise ValueError(f"window {t0:g} .. {t1:g} outside "
-                         f"{t[0]:g} .. {t[-1]:g}")
-    return t0, t1
 
 
 # ----------------------------------------------------------------------------
@@ -32,14 +17,14 @@ def _window(t, t0, t1):
 def change(t, v, t0, t1):
     """v at t1 less v at t0, both interpolated."""
     t, v = trace(t, v)
-    t0, t1 = _window(t, t0, t1)
+    t0, t1 = window(t, t0, t1)
     return value_at(t, v, t1) - value_at(t, v, t0)
 
 
 def slope(t, v, t0, t1):
     """Least-squares slope of v over [t0, t1], in units of v per second."""
     t, v = trace(t, v)
-    t0, t1 = _window(t, t0, t1)
+    t0, t1 = window(t, t0, t1)
 
     # the simulator's own points inside the window, plus its two ends, so a
     # coarse time step still gives a line through the whole window

@@ -86,9 +86,8 @@ def value_at(t, v, when):
     return result
 
 
-def mean_between(t, v, t0, t1):
-    """Time-weighted mean of v over [t0, t1], trapezoidal."""
-    t, v = trace(t, v)
+def window(t, t0, t1):
+    """Check that [t0, t1] is a non-empty window inside the time axis t."""
     t0 = finite_scalar(t0, "t0")
     t1 = finite_scalar(t1, "t1")
     if t1 <= t0:
@@ -96,6 +95,13 @@ def mean_between(t, v, t0, t1):
     if t0 < t[0] or t1 > t[-1]:
         raise ValueError(f"window {t0:g} .. {t1:g} outside "
                          f"{t[0]:g} .. {t[-1]:g}")
+    return t0, t1
+
+
+def mean_between(t, v, t0, t1):
+    """Time-weighted mean of v over [t0, t1], trapezoidal."""
+    t, v = trace(t, v)
+    t0, t1 = window(t, t0, t1)
 
     inside = (t > t0) & (t < t1)
     times = np.concatenate([[t0], t[inside], [t1]])
