@@ -46,24 +46,27 @@ xbt boot_top gate pre boot_top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as
 xmg gate x boot_top boot_top sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xxo x gate boot_top boot_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xxn x xon boot_bottom vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* x is lifted to VDD as soon as P2 ends, so mg opens before the gate is
-* discharged and boot_top keeps its charge
+* x is lifted to VDD once boot_bottom is grounded after P2, so mg opens
+* before the gate is discharged and boot_top keeps its charge
 xxp x xon pre vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* Gate discharge is weaker than the boot_bottom pull-down, so boot_top and the
-* gate come down together. The diode xgk stops the gate a threshold above
-* gds, since boot_top sits at VDD over the discharged gate and the edges of
-* the next turn-on kick the gate below its resting level. Against ground
-* that left under 0.1 V of the 1.95 V rating at ff_hot.
-xgc gate vdd mid mid sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd mid gdw knee vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgk knee knee gds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The gate discharge is enabled only once x is lifted, which follows the
+* grounding of boot_bottom, so the gate has come down with boot_top first.
+* It must take the gate below the source's threshold before P1 moves Ca's
+* bottom plate, against 11 fF of drawn wiring on the gate. The diode xgk
+* stops the gate a threshold above gds, since boot_top sits at VDD over the
+* discharged gate and the edges of the next turn-on kick the gate below its
+* resting level.
+xgc gate vdd mid mid sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xgd mid gdw knee vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xgk knee knee gds vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62
 .ends ar_boost
 
 * gate library
+* four-fold inverter: the bootstrap's drawn control nets carry 30 to 60 fF
 .subckt ar_inv a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 .ends ar_inv
 
 * slow inverter, about 0.3 ns a stage
@@ -72,30 +75,51 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.244 as=0.244 pd=2.26 ps
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ar_dly
 
+* four-fold NAND for tonb
 .subckt ar_nand2 a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.742 as=0.742 pd=5.7 ps=5.7
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.742 as=0.742 pd=5.7 ps=5.7
 .ends ar_nand2
+
+* two-fold NAND for xon, which only drives two gates in the core
+.subckt ar_nand3 a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends ar_nand3
+
+* four-fold NOR for bbw, the net that crosses to the core and the NAND
+.subckt ar_nor2 a b y vdd vss
+xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+xpb y b m vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends ar_nor2
 
 * Join bootstrap. The bottom-plate gate closes two slow stages after P2
 * rises, so the gate has joined boot_top before boot_top is lifted above
-* VDD, and opens as soon as P2 falls. boot_bottom is grounded one slow
-* stage after P2 falls and released one stage after P2 rises, both timed
-* from the same edge of P2 as the bottom-plate gate, so the gate is open
-* first however slowly P2 falls. x stays low to the end of the wide window,
-* so the join switch's gate rides down with boot_top and never sits high
-* over a grounded bulk. Static gates drive ton, tonb and xon, since a slow
-* stage's output is kicked above VDD by the transmission gate's overlap.
-* on and onb are P2, offw is low over a wider window than P2.
+* VDD, and opens as soon as P2 falls. When P2 falls, each later step waits
+* for the one before it by logic rather than by a slow stage, because every
+* drawn control net carries 30 to 60 fF and a slow stage then takes over a
+* nanosecond: boot_bottom is grounded once the bottom-plate gate is open
+* (bbw), x is lifted once bbw is high, and the gate discharge is enabled once
+* x is lifted (gdw). The join switch's gate thus rides down with boot_top and
+* never sits high over a grounded bulk. offw falls before P2 rises and holds
+* x low from the start of the turn-on. on and onb are P2.
 .subckt ar_boot vdd vss s d on onb offw
 xd1 on late1 vdd vss ar_dly
 xd2 late1 late vdd vss ar_dly
 xen on late tonb vdd vss ar_nand2
 xeni tonb ton vdd vss ar_inv
-xxg onb offw xon vdd vss ar_nand2
-xbs vdd vss s d ton tonb xon late1 offw vdd vss vss ar_boost
+xbw on ton bbw vdd vss ar_nor2
+xxg onb offw bbw xon vdd vss ar_nand3
+xgw xon gdw vdd vss ar_inv
+xbs vdd vss s d ton tonb xon bbw gdw vdd vss vss ar_boost
 .ends ar_boot
 
 * Replica of the join bootstrap on Cb's top, held on with its capacitor

@@ -33,7 +33,8 @@ xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 
 xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends cg_nand3
 
-* four-fold gates for the array's P2 lines, which carry about 150 fF of wiring
+* four-fold gates for the array's phase lines, which carry 55 to 155 fF of
+* extracted wiring
 .subckt cg_inv4 a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -45,6 +46,15 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.742 as=0.742 pd=5.7 ps=5.7
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.742 as=0.742 pd=5.7 ps=5.7
 .ends cg_nand2x4
+
+.subckt cg_nand3x4 a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=8.14 ps=8.14
+.ends cg_nand3x4
 
 .subckt cg_nor2 a b y vdd vss
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -72,14 +82,14 @@ xkne kn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * Bottom to ground closes inside the narrow window (nw), bottom to VREF opens
 * over the wide one (w1), so the two never conduct together.
-.subckt cg_pair vdd vss f1l nw w1 f2 w2 en en2 bit bitb rst p3w
+.subckt cg_pair vdd vss f1l nw w1 f2 f2e w2 en en2 bit bitb rst p3w
 + p1 ra gndp gndn refp refn refb p2 p2b p2wb
 
 * top to VREF, accumulator reset
 xp1n f1l en p1n vdd vss cg_nand2
-xp1 p1n p1 vdd vss cg_inv
+xp1 p1n p1 vdd vss cg_inv4
 xran f1l en rst ran vdd vss cg_nand3
-xra ran ra vdd vss cg_inv
+xra ran ra vdd vss cg_inv4
 
 * bottom to ground
 xgpn nw en bit gpn vdd vss cg_nand3
@@ -94,10 +104,12 @@ xrp wp p3w refp vdd vss cg_nor2
 xwnn w1 en bitb wnn vdd vss cg_nand3
 xwn wnn wn vdd vss cg_inv
 xrn wn p3w refn vdd vss cg_nor2
-xrb p3w refb vdd vss cg_inv
+xrb p3w refb vdd vss cg_inv4
 
 * join, and the wide window that holds the bootstrap resets off
-xp2n f2 en2 p2b vdd vss cg_nand2x4
+* P2 ends on the early tap, two slow stages before f2 falls, which gives
+* the join bootstrap that much more time to open before P1
+xp2n f2 f2e en2 p2b vdd vss cg_nand3x4
 xp2 p2b p2 vdd vss cg_inv4
 xw2 w2 en2 p2wb vdd vss cg_nand2x4
 .ends cg_pair
@@ -135,6 +147,9 @@ xnw nwn nw vdd vss cg_inv
 xw1n f1e f1l w1n vdd vss cg_nor2
 xw1 w1n w1 vdd vss cg_inv
 xw2n f2e f2l w2n vdd vss cg_nor2
+* early tap buffered for both pairs' P2 gates
+xf2eb f2e f2eb vdd vss cg_inv
+xf2ed f2eb f2ed vdd vss cg_inv4
 xw2 w2n w2 vdd vss cg_inv
 xf1b f1 f1b vdd vss cg_inv
 xf2b f2 f2b vdd vss cg_inv
@@ -164,17 +179,17 @@ xp3b1 p3br p3b1 vdd vss cg_dly
 xp3b2 p3b1 p3b2 vdd vss cg_dly
 xp3b3 p3b2 p3b3 vdd vss cg_dly
 xp3b4 p3b3 p3bd vdd vss cg_dly
-xp3ab p3a2 p3b_a vdd vss cg_inv
-xp3a p3b_a p3_a vdd vss cg_inv
-xp3bb p3b2 p3b_b vdd vss cg_inv
-xp3b p3b_b p3_b vdd vss cg_inv
+xp3ab p3a2 p3b_a vdd vss cg_inv4
+xp3a p3b_a p3_a vdd vss cg_inv4
+xp3bb p3b2 p3b_b vdd vss cg_inv4
+xp3b p3b_b p3_b vdd vss cg_inv4
 
 * bottom-plate switches take the undelayed request, so they open two delay
 * stages ahead of the top switches and close after the other pair has left
 xp3vai p3ar p3vn_a vdd vss cg_inv
-xp3va p3vn_a p3v_a vdd vss cg_inv
+xp3va p3vn_a p3v_a vdd vss cg_inv4
 xp3vbi p3br p3vn_b vdd vss cg_inv
-xp3vb p3vn_b p3v_b vdd vss cg_inv
+xp3vb p3vn_b p3v_b vdd vss cg_inv4
 
 * wide output phase keeps the bottom-to-VREF switches off around P3
 xp3wan xfern p3ad p3wan vdd vss cg_nor2
@@ -183,9 +198,9 @@ xp3wbn xferd p3bd p3wbn vdd vss cg_nor2
 xp3wb p3wbn p3wb vdd vss cg_inv
 
 * pair gates
-xpa vdd vss f1l nw w1 f2 w2 ena en2a bitl bitlb rstl p3wa
+xpa vdd vss f1l nw w1 f2 f2ed w2 ena en2a bitl bitlb rstl p3wa
 + p1_a ra_a gndp_a gndn_a refp_a refn_a refb_a p2_a p2b_a p2wb_a cg_pair
-xpb vdd vss f1l nw w1 f2 w2 enb en2b bitl bitlb rstl p3wb
+xpb vdd vss f1l nw w1 f2 f2ed w2 enb en2b bitl bitlb rstl p3wb
 + p1_b ra_b gndp_b gndn_b refp_b refn_b refb_b p2_b p2b_b p2wb_b cg_pair
 
 * CMFB phases, every cycle

@@ -9,6 +9,14 @@ from pathlib import Path
 PAIRS = ("pa", "pb", "na", "nb")
 C_AB_MAX_FF = 0.05
 IMBALANCE_MAX_FF = 0.15
+PAIR_LOAD_MAX_FF = 0.3
+
+# Cb's top carries this much more wiring than Ca's. The join bootstrap takes
+# charge from the joined tops in proportion to their level (its bulk and
+# boot_bottom are grounded while the switch still conducts), which the
+# replica on Cb matches only in part, and the rest showed as a radix above 2
+# (2.3 LSB of carry DNL at tt on the extracted array with the tops balanced).
+IMBALANCE_TARGET_FF = -5.0
 BOOT_NETS = ("boot_bottom", "boot_top", "gate", "x", "mid", "knee")
 BOOT_CORES = {"join": "xjoin_xbs", "replica": "xrep_xbs"}
 
@@ -93,7 +101,18 @@ def pair_figures(capacitors, nets, pair):
     c_ab = coupling(capacitors, top_a, top_b) * 1e15
     c_pa = total(capacitors, top_a) * 1e15
     c_pb = total(capacitors, top_b) * 1e15
-    return {"c_ab": c_ab, "c_pa": c_pa, "c_pb": c_pb, "imbalance": c_pa - c_pb}
+    return {"c_ab": c_ab, "c_pa": c_pa, "c_pb": c_pb, "imbalance": c_pa - c_pb,
+            "trim_error": c_pa - c_pb - IMBALANCE_TARGET_FF, "load": (c_pa + c_pb) / 2}
+
+
+def pair_loads(figures):
+    """Mean top-plate load of pair A less that of pair B, per side, in fF.
+    The bit's lift is C / (C + Cp), so this sets the pairs' gain step."""
+    try:
+        return {side: figures[f"{side}a"]["load"] - figures[f"{side}b"]["load"]
+                for side in ("p", "n")}
+    except KeyError as error:
+        raise ExtractionError(f"no pair {error} to compare") from None
 
 
 def report(path):
@@ -149,8 +168,9 @@ def main(argv=None):
         print(f"extraction: {error}", file=sys.stderr)
         return 1
 
-    print(f"Top-plate figures of {path} (fF), bounds C_ab < {C_AB_MAX_FF} "
-          f"and |Cpa - Cpb| < {IMBALANCE_MAX_FF}")
+    print(f"Top-plate figures of {path} (fF), bounds C_ab < {C_AB_MAX_FF}, "
+          f"|Cpa - Cpb - ({IMBALANCE_TARGET_FF})| < {IMBALANCE_MAX_FF} and "
+          f"|pair A load - pair B load| < {PAIR_LOAD_MAX_FF}")
     print(f"{'pair':<6}{'C_ab':>10}{'Cpa':>10}{'Cpb':>10}{'Cpa-Cpb':>10}")
     for pair, row in figures.items():
         print(f"{pair:<6}{row['c_ab']:>10.4f}{row['c_pa']:>10.3f}{row['c_pb']:>10.3f}"
@@ -158,9 +178,13 @@ def main(argv=None):
     pair, value = worst(figures, "c_ab")
     verdict = "met" if value < C_AB_MAX_FF else "missed"
     print(f"c_ab_ff = {value:.4f}  ({pair}, {verdict})")
-    pair, value = worst(figures, "imbalance")
+    pair, value = worst(figures, "trim_error")
     verdict = "met" if abs(value) < IMBALANCE_MAX_FF else "missed"
-    print(f"imbalance_ff = {value:.4f}  ({pair}, {verdict})")
+    print(f"imbalance_error_ff = {value:.4f}  ({pair}, {verdict})")
+    loads = pair_loads(figures)
+    side = max(loads, key=lambda key: abs(loads[key]))
+    verdict = "met" if abs(loads[side]) < PAIR_LOAD_MAX_FF else "missed"
+    print(f"pair_load_ff = {loads[side]:.4f}  (side {side}, {verdict})")
 
     print()
     print("Bootstrap core nets, total capacitance (fF), join and replica")

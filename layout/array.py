@@ -298,8 +298,16 @@ def substrate_group(shapes, x, y0, devices, bulk):
     mid = x + 0.5 + 0.25
     shapes.rect("psdm", x - 0.125, y0 - 0.125, mid, y0 + min(height, 2.0) + 0.125)
     end, more = device_row(shapes, mid + 0.25, y0, devices, bulk, NFET)
+    stubs += more
+
+    # a second tap keeps every n-diffusion within 15 um of one
+    if end - x > 12.0:
+        shapes.rect("nsdm", mid, y0 - 0.125, end + 0.25, y0 + height + 0.125)
+        stubs.append(tap(shapes, end + 0.5, y0, min(height, 2.0), bulk))
+        shapes.rect("psdm", end + 0.25, y0 - 0.125, end + 1.125, y0 + min(height, 2.0) + 0.125)
+        return end + 1.125, stubs
     shapes.rect("nsdm", mid, y0 - 0.125, end + 0.125, y0 + height + 0.125)
-    return end + 0.125, stubs + more
+    return end + 0.125, stubs
 
 
 def nwell_group(shapes, x, y0, devices, bulk):
@@ -399,8 +407,10 @@ HAND_DRAWN = {
     "ar_inv":     {"xp": PFET, "xn": NFET},
     "ar_dly":     {"xp": PFET, "xn": NFET},
     "ar_nand2":   {"xpa": PFET, "xpb": PFET, "xna": NFET, "xnb": NFET},
+    "ar_nand3":   {"xpa": PFET, "xpb": PFET, "xpc": PFET, "xna": NFET, "xnb": NFET, "xnc": NFET},
+    "ar_nor2":    {"xpa": PFET, "xpb": PFET, "xna": NFET, "xnb": NFET},
     "ar_boot":    {"xd1": "ar_dly", "xd2": "ar_dly", "xen": "ar_nand2", "xeni": "ar_inv",
-                   "xxg": "ar_nand2", "xbs": "ar_boost"},
+                   "xbw": "ar_nor2", "xxg": "ar_nand3", "xgw": "ar_inv", "xbs": "ar_boost"},
     "ar_replica": {"xri": "ar_inv", "xrd1": "ar_dly", "xrd2": "ar_dly", "xps": PFET,
                    "xbs": "ar_boost"},
     "ar_pair":    {"xca": "ar_unit", "xcb": "ar_unit", "xta": NFET, "xtb": NFET,
@@ -556,8 +566,10 @@ PAIR_B_SIDE = ["xvb", "xrb", "xgb", "xobn", "xtb"]
 PAIR_PFETS = ["xoap", "xobp"]
 
 # Gates of the join bootstrap and of the replica, drawn outside their core
-JOIN_GATES = {"pfets": ["xxg.xpb", "xxg.xpa", "xeni.xp", "xen.xpb", "xen.xpa", "xd2.xp", "xd1.xp"],
-              "nfets": ["xxg.xnb", "xxg.xna", "xeni.xn", "xen.xnb", "xen.xna", "xd2.xn", "xd1.xn"]}
+JOIN_GATES = {"pfets": ["xgw.xp", "xxg.xpc", "xxg.xpb", "xxg.xpa", "xbw.xpb", "xbw.xpa", "xeni.xp",
+                        "xen.xpb", "xen.xpa", "xd2.xp", "xd1.xp"],
+              "nfets": ["xgw.xn", "xxg.xnc", "xxg.xnb", "xxg.xna", "xbw.xnb", "xbw.xna", "xeni.xn",
+                        "xen.xnb", "xen.xna", "xd2.xn", "xd1.xn"]}
 REPLICA_GATES = {"pfets": ["xps", "xrd2.xp", "xrd1.xp", "xri.xp"],
                  "nfets": ["xrd2.xn", "xrd1.xn", "xri.xn"]}
 
@@ -606,7 +618,7 @@ def pair_block(shapes, x, y0, devices, prefix, core, cores, avoid):
         # matrix's descents of the pair's other plate, and 1.5 um of those
         # of the other pair.
         tops = {unit_nets(devices, prefix, which)[0] for which in "ab"}
-        for step in range(250):
+        for step in range(1000):
             stubs, forced, trans = core.place(x, y0, mirror, [binding[p] for p in core.ports])
             if not any(n != net and abs(ax - xd) < (2.5 if n in tops else 1.5)
                        for (_, net), (xd, _) in forced.items() for ax, n in avoid):
@@ -670,12 +682,20 @@ def set_unit(devices):
     COLUMN_PITCH = UNIT + COLUMN_GAP
     TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 0.3 * UNIT, 0.7 * UNIT, 0.5 * UNIT
 
-# Track trim of each pair in um, positive on Ca. It balances the top plates'
-# wiring, which differs because Cb alone carries the replica bootstrap. The
-# lengths come from the extraction and must be set again when the switches
-# or the routing change (make array-retrim prints them).
-TRIM_UM = {"A": 33.255, "B": 13.955}
+# Track trim of each pair in um, positive on Ca. It sets Cpa - Cpb to the
+# target of kavringtune/extraction.py against wiring that differs because Cb
+# alone carries the replica bootstrap. The lengths come from the extraction
+# and must be set again when the switches or the routing change (make
+# array-retrim prints them).
+TRIM_UM = {"A": 4.060, "B": -10.315}
 TRIM_FF_PER_UM = 0.235
+
+# Track trim of pair A's two top plates together, in um, negative for pair
+# B's. The bit's lift is C / (C + Cp), so the pairs' gains differ by the
+# difference of their top-plate wiring over about 1 pF, and pair B's longer
+# run to its switch block would otherwise put 2 % (10 LSB at 511/512)
+# between the pairs.
+PAIR_TRIM_UM = 107.295
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 
@@ -963,7 +983,7 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
 # Half of the array: one side's row, dummies, channel and switches
 # --------------------------------------------------------------------------
 
-def build_half(devices, pairs, extra_devices, core, connectors, trim):
+def build_half(devices, pairs, extra_devices, core, connectors, trim, pair_trim):
     """One side: matrix, channel and switch row, with extra_devices (the
     decoupling PMOS and the input reset switch) at the row's end. Returns
     the shapes, the tracks, the drawn tracks, the core instances and the
@@ -1043,13 +1063,15 @@ def build_half(devices, pairs, extra_devices, core, connectors, trim):
     # trim: the lighter top plate's track runs on past its span, between the
     # VREF guards
     for key, length in trim.items():
-        if abs(length) < 0.005:
-            continue
         top_a = unit_nets(devices, pairs[key], "a")[0]
         top_b = unit_nets(devices, pairs[key], "b")[0]
-        y = tracks[top_a if length > 0 else top_b][0]
+        both = max(pair_trim if key == "A" else -pair_trim, 0.0)
         end = spans[top_a][1]
-        shapes.rect("met2", end - 0.3, y - TRACK / 2, end + abs(length), y + TRACK / 2)
+        for net, extra in ((top_a, max(length, 0.0) + both), (top_b, max(-length, 0.0) + both)):
+            if extra < 0.005:
+                continue
+            y = tracks[net][0]
+            shapes.rect("met2", end - 0.3, y - TRACK / 2, end + extra, y + TRACK / 2)
     for net, xc in connectors.items():
         for y in tracks.get(net, []):
             shapes.square("via2", xc, y, 0.2)
@@ -1106,24 +1128,30 @@ def main():
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "array.gds"))
     parser.add_argument("--png", help="also write a picture of the layout")
     parser.add_argument("--schematic", default=str(SCHEMATIC))
-    parser.add_argument("--trim", help="trim lengths in um in place of TRIM_UM, as A,B")
+    parser.add_argument("--trim", help="trim lengths in um in place of TRIM_UM and PAIR_TRIM_UM, "
+                        "as A,B,pair")
     parser.add_argument("--retrim", metavar="NETLIST",
                         help="print the trims that balance an extraction of this layout")
     args = parser.parse_args()
 
     trim = dict(TRIM_UM)
+    pair_trim = PAIR_TRIM_UM
     if args.trim:
-        trim = dict(zip("AB", (float(v) for v in args.trim.split(","))))
+        *values, pair_trim = (float(v) for v in args.trim.split(","))
+        trim = dict(zip("AB", values))
     if args.retrim:
         sys.path.insert(0, str(ROOT))
-        from kavringtune.extraction import ExtractionError, report
+        from kavringtune.extraction import ExtractionError, pair_loads, report
         try:
             figures = report(args.retrim)
+            loads = pair_loads(figures)
         except ExtractionError as error:
             raise SystemExit(f"array.py: {error}")
         for key, pair in (("A", "pa"), ("B", "pb")):
-            trim[key] -= figures[pair]["imbalance"] / TRIM_FF_PER_UM
+            trim[key] -= figures[pair]["trim_error"] / TRIM_FF_PER_UM
+        pair_trim -= loads["p"] / TRIM_FF_PER_UM
         print("TRIM_UM = {" + ", ".join(f'"{k}": {snap(v):.3f}' for k, v in trim.items()) + "}")
+        print(f"PAIR_TRIM_UM = {snap(pair_trim):.3f}")
         return
 
     subcircuits = read_subcircuits(args.schematic)
@@ -1156,7 +1184,7 @@ def main():
 
     extra_devices = [pick(devices, name) for name in HALF_EXTRAS]
     shapes, tracks, drawn, core_places, drawn_devices = build_half(
-        devices, {"A": "xpa", "B": "xpb"}, extra_devices, core, connectors, trim)
+        devices, {"A": "xpa", "B": "xpb"}, extra_devices, core, connectors, trim, pair_trim)
 
     layout = kdb.Layout()
     layout.dbu = DBU

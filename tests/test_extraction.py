@@ -4,8 +4,8 @@
 
 import pytest
 
-from kavringtune.extraction import (ExtractionError, pair_figures, read_netlist,
-                                    report, worst)
+from kavringtune.extraction import (IMBALANCE_TARGET_FF, ExtractionError, pair_figures,
+                                    pair_loads, read_netlist, report, worst)
 
 
 def test_known_pair(cases):
@@ -16,6 +16,20 @@ def test_known_pair(cases):
     assert pa["c_pb"] == pytest.approx(0.30 + 2.5 + 0.60, abs=1e-6)
     assert pa["imbalance"] == pytest.approx(0.20, abs=1e-6)
     assert figures["nb"]["imbalance"] == pytest.approx(-0.45, abs=1e-6)
+    assert pa["trim_error"] == pytest.approx(0.20 - IMBALANCE_TARGET_FF, abs=1e-6)
+
+
+def test_pair_loads(cases):
+    loads = pair_loads(report(cases / "extracted_array.spice"))
+    assert loads["p"] == pytest.approx(3.50 - 2.01, abs=1e-6)
+    assert loads["n"] == pytest.approx(2.01 - 2.345, abs=1e-6)
+
+
+def test_pair_loads_need_both_pairs(cases):
+    figures = report(cases / "extracted_array.spice")
+    del figures["pb"]
+    with pytest.raises(ExtractionError, match="no pair"):
+        pair_loads(figures)
 
 
 def test_worst_pick_in_both_orders(cases):

@@ -141,7 +141,7 @@ def test_every_node_of_the_weights_bench_resolves(form):
     names = probes.Probes(schematic, netlist, "array", "xarr")
     resolved = {node: names.node(node) for node in weights.saved_nodes()}
     inner = [node for node in resolved if node.startswith("xarr.")]
-    plates, join, replica = 4, 10, 8
+    plates, join, replica = 4, 11, 8
     assert len(inner) == 4 * (plates + join + replica)
     if form == "schematic":
         assert all(resolved[node] == node for node in resolved)
