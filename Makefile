@@ -15,6 +15,7 @@ include mk/rtl.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # --------------------------------------------------------------------------
 # Python packages the project imports

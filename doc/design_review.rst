@@ -220,3 +220,182 @@ unless the row says otherwise.
        0.02 LSB that a replacement must meet, so the weights bench still
        runs array and clkgen (R5).
      - CI wall time printed by ``.ci/run``, in the README with the load.
+
+2 Crossings
+===========
+
+The locked corners pair slow transistors with the cold end, the low supply
+and high passives, and fast transistors with the hot end, the high supply
+and low passives. Each crossing below turns one part of a locked corner the
+other way. The shortest testbench of every block ran once at each crossing,
+outside CI, on the schematic with the nominal seed (``make crossings``).
+That target writes a configuration of its own into ``build/crossings/``,
+which includes the same locked limits and adds the crossings as corners, so
+signoff judges every figure against its own row. The weights bench's rows
+run with mismatch seeds at the typical corner alone, and the configuration
+holds a copy of each on the nominal seed with the same bound
+(``dnl_carries_nominal``, ``first_conversion_nominal`` and
+``bootstrap_rating_nominal``). The crossings are defined in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 10 10 10 14
+
+   * - Crossing
+     - Turned from the locked corner
+     - Process
+     - VDD (V)
+     - Temp (C)
+     - Passives
+   * - ss_hot
+     - ss_cold, to the hot end
+     - ss
+     - 1.71
+     - 85
+     - high
+   * - ff_cold
+     - ff_hot, to the cold end
+     - ff
+     - 1.89
+     - -20
+     - low
+   * - ff_hot_low_vdd
+     - ff_hot, to the low supply
+     - ff
+     - 1.71
+     - 85
+     - low
+   * - ff_hot_passives_high
+     - ff_hot, to high passives
+     - ff
+     - 1.89
+     - 85
+     - high
+   * - ss_cold_passives_low
+     - ss_cold, to low passives
+     - ss
+     - 1.71
+     - -20
+     - low
+
+Every run left its folder as ``build/crossings/BENCH.CROSSING/spec/BENCH/``
+and its printed figures in ``build/crossings/BENCH.CROSSING.log``. Each run
+is one call of ``signoff sim build/crossings/crossings.toml BENCH --corner
+CROSSING --samples 0 -j 1``, with ``--at mode=0,1`` for the top bench.
+The loop, noise and top benches ran in both modes, and two figures in a
+cell are mode 0 (acquisition) / mode 1 (tracking). The noise row fixes the
+temperature at 85 C, so the noise deck ran at 85 C at every crossing. The
+top bench takes the routed sequencer's fastest clock-to-output delay above
+1.85 V and its slowest below, so the fastest delay served at ff_cold and
+ff_hot_passives_high and the slowest at the other three. The results are
+given in the table below. Every figure comes from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 9 9 11 11 11 11 11 9
+
+   * - Figure (row)
+     - Limit
+     - Run
+     - ss_hot
+     - ff_cold
+     - ff_hot_low_vdd
+     - ff_hot_passives_high
+     - ss_cold_passives_low
+     - Status
+   * - loop.dm_pm_deg (phase_margin)
+     - >= 60 deg
+     - loop
+     - 82.1 / 83.1
+     - 82.6 / 83.8
+     - 83.2 / 84.0
+     - 84.9 / 85.2
+     - 71.0 / 80.5
+     - met
+   * - loop.cm_pm_deg (cmfb_stability)
+     - >= 45 deg
+     - loop
+     - 70.9 / 76.2
+     - 74.6 / 80.0
+     - 74.1 / 79.0
+     - 75.8 / 79.3
+     - 69.9 / 77.4
+     - met
+   * - noise.vn_uvrms at 85 C (noise, estimate)
+     - <= 500 uV
+     - noise
+     - 153 / 319
+     - 152 / 322
+     - 153 / 325
+     - 152 / 319
+     - 154 / 321
+     - met
+   * - weights.dnl_lsb (dnl_carries_nominal)
+     - <= 0.5 LSB
+     - weights
+     - 0.90
+     - 2.14
+     - 1.43
+     - 1.02
+     - 0.92
+     - missed at all five
+   * - weights.boot_vmax_v (bootstrap_rating_nominal)
+     - <= 1.95 V
+     - weights
+     - 1.91
+     - 2.08
+     - 1.89
+     - 2.09
+     - 1.91
+     - missed at ff_cold and ff_hot_passives_high
+   * - weights.first_conversion_lsb (first_conversion_nominal)
+     - <= 0.1 LSB
+     - weights
+     - 0.010
+     - 0.086
+     - 0.004
+     - 0.002
+     - 0.001
+     - met
+   * - top.fit_err_lsb (function)
+     - <= 1 LSB
+     - top
+     - 0.41 / 0.04
+     - 0.66 / 0.59
+     - 0.59 / 0.61
+     - 0.55 / 0.83
+     - 0.58 / 0.65
+     - met
+   * - top.settle_lsb (settling)
+     - <= 0.5 LSB
+     - top
+     - 0.17 / 0.32
+     - 0.11 / 0.21
+     - 0.18 / 0.10
+     - 0.26 / 0.46
+     - 0.12 / 0.17
+     - met
+   * - top.cm_err_mv (cm_settling)
+     - <= 10 mV
+     - top
+     - 0.8 / 4.9
+     - 1.4 / 5.3
+     - 1.6 / 7.6
+     - 1.3 / 8.1
+     - 2.3 / 5.4
+     - met
+
+The function_typical row reads the same figure as function and gave the
+same values. Every block worked at every crossing. The loop and noise
+decks found the transient's bias within 0.5 mV at the cold crossings,
+1.3 mV at ss and 85 C and 3.5 mV at ff and 85 C, under the 5 mV above
+which they print no figure. The array converted, and the whole circuit
+converted its codes in both modes.
+Two rows were missed, and failure notes 31 and 32 give their causes. The
+carry DNL is the radix error that the locked corners show too, and the
+bootstrap rating is exceeded at both 1.89 V crossings by a kick of the
+grounding device's gate. Neither is mended. Tracking at
+ff_hot_passives_high comes closest to a limit among the rows that were met,
+with 0.46 LSB of settling and 0.83 LSB of fit error. A second pass of the
+top bench in mode 0 gave the same figures to the last printed digit.

@@ -469,3 +469,43 @@ DNL, about 1024 times that fraction, scatters by 0.1 LSB with the tolerance
 in both decks. The array-only deck now runs at reltol 3e-5. The full deck
 still runs at 3e-4, since a run at 3e-5 takes 10 to 12 minutes a seed
 instead of 5.
+
+31 Carry DNL at the crossings
+=============================
+
+The weights bench on the nominal seed missed the 0.5 LSB carry DNL at all
+five crossings of design review section 2, every time at 511/512: 0.90 LSB
+at ss_hot, 2.14 LSB at ff_cold, 1.43 LSB at ff_hot_low_vdd, 1.02 LSB at
+ff_hot_passives_high and 0.92 LSB at ss_cold_passives_low (``make
+crossings``, schematic). The locked corners give 1.14 LSB at tt, 0.69 LSB
+at ss_cold and 1.56 LSB at ff_hot on the same bench, so this is the open
+radix error of the dnl_carries row and not a new fault. Each of weights 7
+to 9 is 2.000 to 2.004 times the weight below it, so bits 0 to 8 together
+fall 0.9 to 2.1 LSB short of bit 9 less one LSB. The P1 residues stay
+below 5e-4 and the P2 residues below 3e-3, so the shares finish, and the
+error lies in the charge balance of each share, which the dnl_carries row
+lists as open.
+
+The passives move the error as a fixed stray against the MIM units would.
+At ff and 85 C high passives give 1.02 LSB where low ones give 1.56 LSB,
+and at ss and -20 C low passives give 0.92 LSB where high ones give
+0.69 LSB. At ff_cold a second term adds to it. Bits 0 and 1 fall 0.12 LSB
+and 0.14 LSB short, the pairs' zero levels lie 0.10 LSB apart and the first
+conversion moves by 0.086 LSB, more than at any other crossing or locked
+corner. The circuit was not changed.
+
+32 Bootstrap rating at the 1.89 V crossings
+===========================================
+
+The largest terminal voltage of a bootstrap device was 2.08 V at ff_cold
+and 2.09 V at ff_hot_passives_high against the 1.95 V rating, and 1.89 V to
+1.91 V at the three crossings at 1.71 V (weights bench, nominal seed,
+schematic). At both 1.89 V crossings the peak lies across the join
+bootstrap's grounding device (bb), between its gate late1 and its grounded
+source. late1 is the output of the first slow delay stage (0.6 um gates),
+and when P2 rises at the stage's input, the fast edge couples through the
+stage's gate-to-drain capacitance and lifts late1 to 2.08 V for about 0.1
+ns before the stage pulls it down (ff_cold, pair A, at 13.027 us). The kick
+is 0.18 V to 0.20 V above VDD at every crossing, so it stays inside the
+rating at 1.71 V and not at 1.89 V. Note 22 met the same kind of kick on
+other slow stages. The circuit was not changed.

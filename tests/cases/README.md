@@ -46,3 +46,11 @@ The last netlist is a cut-down hierarchy in the form of the schematic (array, pa
 | File | Written by | Nets |
 |---|---|---|
 | array_hierarchy.spice | hand | xpa.cb_top, xpa.xjoin.late1 and xpa.xjoin.xbs.gate in array |
+
+The folder `crossings` holds one run of the loop bench at a crossing corner, written by hand in the form that `signoff sim --out` leaves: the printed log with the exit line that `make crossings` appends, and the run's `spec/values.csv`. Its own configuration holds the rows that the log names.
+
+| File | Written by | Rows |
+|---|---|---|
+| crossings/crossings.toml | hand | phase_margin (at least 60 deg), cmfb_stability (at least 45 deg), noise (at most 500 uV) |
+| crossings/loop.ss_hot.log | hand | phase_margin met, cmfb_stability missed at mode 0 (40.5 deg), exit 1 |
+| crossings/loop.ss_hot/spec/values.csv | hand | both rows at mode 0 and mode 1 |
