@@ -101,6 +101,15 @@ xloadn vdd voutn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=5.7 ad=5.8 as=5.8 pd=40.
 + v(xdut.xarr.xpb.ca_top) v(xdut.xarr.xpb.ca_bottom) v(xdut.xarr.xpb.cb_top) v(xdut.xarr.xpb.cb_bottom)
 + v(xdut.xarr.xnb.ca_top) v(xdut.xarr.xnb.ca_bottom) v(xdut.xarr.xnb.cb_top) v(xdut.xarr.xnb.cb_bottom)
 
+* The same nets under the flat names of the extracted array. signoff does not
+* rename probes of a cell inside xdut, and ngspice drops a .save of a node it
+* does not know, so exactly one of the two lists is written and the post script
+* fails if neither is.
+.save v(xdut.xarr.xpa_ca_top) v(xdut.xarr.xpa_ca_bottom) v(xdut.xarr.xpa_cb_top) v(xdut.xarr.xpa_cb_bottom)
++ v(xdut.xarr.xna_ca_top) v(xdut.xarr.xna_ca_bottom) v(xdut.xarr.xna_cb_top) v(xdut.xarr.xna_cb_bottom)
++ v(xdut.xarr.xpb_ca_top) v(xdut.xarr.xpb_ca_bottom) v(xdut.xarr.xpb_cb_top) v(xdut.xarr.xpb_cb_bottom)
++ v(xdut.xarr.xnb_ca_top) v(xdut.xarr.xnb_ca_bottom) v(xdut.xarr.xnb_cb_top) v(xdut.xarr.xnb_cb_bottom)
+
 .control
 set num_threads=1
 set filetype=binary

@@ -509,3 +509,62 @@ ns before the stage pulls it down (ff_cold, pair A, at 13.027 us). The kick
 is 0.18 V to 0.20 V above VDD at every crossing, so it stays inside the
 rating at 1.71 V and not at 1.89 V. Note 22 met the same kind of kick on
 other slow stages. The circuit was not changed.
+
+33 The extracted array's control nets and phase lines
+=====================================================
+
+The extracted array's weights bench gave 28.3 LSB of carry DNL at tt, with
+every weight ratio near 1.95 (``signoff sim signoff/array.toml
+array_weights --corner tt``). Waveforms of the same deck with the phase
+lines saved, beside the schematic's, showed the cause. clkgen's minimum
+inverters drove phase lines of 55 to 155 fF of drawn wiring, so P1 rose in
+1.3 ns and RA in 2.9 ns where the schematic took 0.2 ns. Inside the join
+bootstrap every drawn control net (tonb, ton, late1, xon) carried 30 to
+60 fF, so the slow stage that grounded boot_bottom took over a nanosecond
+and the gate was still 1.4 V when P1 grounded Ca's bottom plate. Cb's top
+followed Ca's down by up to 50 mV in those cycles.
+
+The fixes, in the order they were run (extracted array, tt, nominal seed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Carry DNL (LSB)
+     - Weight 9 / weight 8
+   * - as drawn before
+     - 28.3
+     - 1.94
+   * - four-fold clkgen drivers on P1, RA, REFB, P3, P3B and P3V
+     - 11.8
+     - 2.02
+   * - bootstrap gates doubled, gate discharge three-fold
+     - 3.9
+     - 2.007
+   * - boot_bottom grounded once the transmission gate is open, x lifted
+       once boot_bottom is grounded (logic, not a slow stage), P2 ending on
+       clkgen's early tap
+     - 2.0
+     - 2.005
+   * - gate discharge enabled once x is lifted, two-fold wider
+     - 2.3
+     - 2.005
+   * - both pairs' top-plate loads trimmed equal, Cpb 5 fF above Cpa
+     - 0.42 (same pair), 0.81 (across pairs, loads 2.7 fF apart in that
+       run)
+     - 2.000
+
+The last three rows leave the join switch off well before P1 moves Ca's
+bottom plate. The radix left after that is the join bootstrap's charge,
+which depends on the tops' level: boot_bottom and the switch's bulk are
+grounded while the switch still conducts, and the replica on Cb matches
+only part of it. About 0.48 LSB of carry DNL per fF of Cb's top-plate
+wiring was measured, and the layout now holds Cpb 5 fF above Cpa
+(``make array-report``). The two pairs' top plates also differed by 22 fF
+(pair B runs further to its switches), a gain step of about 2 % between
+the pairs, so pair A's tops carry a common trim track.
+
+The charge term moves with the corner, so one trim does not serve all
+three. In the same run the carry DNL was 0.81 LSB at tt, 1.61 LSB at
+ss_cold (radix 2.007) and 2.41 LSB at ff_hot (radix 1.997). The
+dnl_carries rows stay open.
