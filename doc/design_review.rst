@@ -235,8 +235,10 @@ signoff judges every figure against its own row. The weights bench's rows
 run with mismatch seeds at the typical corner alone, and the configuration
 holds a copy of each on the nominal seed with the same bound
 (``dnl_carries_nominal``, ``first_conversion_nominal`` and
-``bootstrap_rating_nominal``). The crossings are defined in the table
-below.
+``bootstrap_rating_nominal``). The crossings ran on the array and clock
+driver as they stood before the changes of failure note 33, which reordered
+the bootstrap's turn-off and strengthened clkgen's drivers, and have not
+been run again since. The crossings are defined in the table below.
 
 .. list-table::
    :header-rows: 1
