@@ -218,5 +218,35 @@ unless the row says otherwise.
      - The array-only deck on corner-measured phases takes about 2 minutes
        but lies 0.24 LSB from the full deck at ss_cold, outside the
        0.02 LSB that a replacement must meet, so the weights bench still
-       runs array and clkgen (R5).
+       runs array and clkgen (R5). No solver setting of the full deck was
+       found that is faster and keeps its figures within 0.02 LSB, so it
+       keeps the trapezoidal rule at reltol 3e-4 (failure note 31). The
+       trials on the nominal seed, each the present deck with one change,
+       gave the carry DNL below (schematic, ngspice CPU seconds on one
+       thread).
+
+       ==================================  =======  =======  =======  ==========
+       Setting                             Corner   Present  New      Time (s)
+       ==================================  =======  =======  =======  ==========
+       trtol 20                            tt       1.144    1.570    307 to 166
+       trtol 20                            ss_cold  0.689    2.342    298 to 165
+       trtol 20                            ff_hot   1.560    1.757    290 to 180
+       chgtol 1e-13                        tt       1.144    13.59    307 to 136
+       xmu 0.45                            tt       1.144    0.939    307 to 274
+       gear (maxord 2), trtol 50           tt       1.144    0.955    307 to 178
+       gear (maxord 2), trtol 50           ss_cold  0.689    1.001    298 to 165
+       gear (maxord 2), trtol 50           ff_hot   1.560    28.50    290 to 198
+       gear (maxord 2)                     tt       1.144    1.028    307 to 379
+       bypass off                          tt       1.144    1.107    307 to 379
+       reltol 3e-5                         tt       1.144    1.068    307 to 586
+       reltol 3e-5                         ss_cold  0.689    0.561    298 to 616
+       reltol 3e-5                         ff_hot   1.560    1.660    290 to 589
+       reltol 1e-5                         tt       1.144    1.054    307 to 905
+       ==================================  =======  =======  =======  ==========
+
+       Each CI run simulates the full deck 20 times (weights bench, five
+       to six minutes a seed), a 2.2 us run of it with three codes 29
+       times for the phase edges (35 to 46 s each), and the array deck
+       29 times (model bench 20, agree bench 6, the drawn array's bench 3,
+       132 to 147 s each on the schematic).
      - CI wall time printed by ``.ci/run``, in the README with the load.

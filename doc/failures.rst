@@ -469,3 +469,210 @@ DNL, about 1024 times that fraction, scatters by 0.1 LSB with the tolerance
 in both decks. The array-only deck now runs at reltol 3e-5. The full deck
 still runs at 3e-4, since a run at 3e-5 takes 10 to 12 minutes a seed
 instead of 5.
+
+31 Faster solver settings moved the weights bench's figures
+===========================================================
+
+The full weights deck (array and clkgen, nominal seed, schematic) took 307 s
+at tt, trapezoidal rule at reltol 3e-4. ngspice's statistics for that run
+give 52,900 accepted and 18,700 rejected time points at 4.6 Newton
+iterations a point, with 208 s spent in device evaluation and 53 s in
+factorization. Every rejection came from the truncation test, since itl4
+raised from 10 to 30 left the step sequence unchanged. Of the accepted
+points, 84 % fall within 4.5 ns after a clock edge, where clkgen's delay
+chains, the switches and the bootstraps change state, at steps of
+30 to 300 ps. The idle half cycles run at the 2 ns maximum step and take 11 % of the
+points, and a 5 ns maximum step saved only 5 % of them over the first 3 us.
+At the edges the step is set by the charge floor of the truncation test
+(reltol times chgtol) on the small transistors, because chgtol raised from
+1e-14 to 1e-13 halved the points. clkgen holds 308 of the deck's 544
+transistors, and the array deck without it needs a third fewer points at
+reltol 3e-5.
+
+Each setting was tried on the deck that ``signoff sim
+signoff/kavringtune.toml weights --corner C --samples 0`` writes, with only
+its ``.options`` line changed and the bench's own measurement read from the
+result. The table gives the nominal seed's figures and ngspice's CPU
+time on one thread, which moved by up to 15 % with the load of the machine.
+The present deck's times at ss_cold and ff_hot are those of its signoff run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - dnl_lsb
+     - first_conversion_lsb
+     - boot_vmax_v
+     - Time (s)
+   * - trap, reltol 3e-4 (present)
+     - tt
+     - 1.144
+     - 0.0018
+     - 1.998
+     - 307
+   * - trap, reltol 3e-4 (present)
+     - ss_cold
+     - 0.689
+     - 0.0598
+     - 1.911
+     - 298
+   * - trap, reltol 3e-4 (present)
+     - ff_hot
+     - 1.560
+     - 0.0002
+     - 2.090
+     - 290
+   * - present, vntol 1.1e-6
+     - tt
+     - 1.157
+     - 0.0023
+     - 1.991
+     - 279
+   * - present, bypass off
+     - tt
+     - 1.107
+     - 0.0029
+     - 1.997
+     - 379
+   * - present, xmu 0.45
+     - tt
+     - 0.939
+     - 0.0450
+     - 1.992
+     - 274
+   * - present, xmu 0.4
+     - tt
+     - 1.429
+     - 0.0042
+     - 1.987
+     - 276
+   * - present, xmu 0.3
+     - tt
+     - 1.269
+     - 0.0039
+     - 1.963
+     - 271
+   * - present, trtol 20
+     - tt
+     - 1.570
+     - 0.1206
+     - 2.017
+     - 166
+   * - present, trtol 20
+     - ss_cold
+     - 2.342
+     - 0.0076
+     - 1.905
+     - 165
+   * - present, trtol 20
+     - ff_hot
+     - 1.757
+     - 0.0024
+     - 2.078
+     - 180
+   * - present, chgtol 1e-13
+     - tt
+     - 13.59
+     - 0.0029
+     - 2.476
+     - 136
+   * - trap, reltol 1e-4, trtol 20
+     - tt
+     - 0.818
+     - 0.0847
+     - 1.996
+     - 338
+   * - gear (maxord 2), reltol 3e-4
+     - tt
+     - 1.028
+     - 0.0085
+     - 2.025
+     - 379
+   * - gear (maxord 2), reltol 3e-4, bypass off
+     - tt
+     - 1.111
+     - 0.0140
+     - 2.025
+     - 508
+   * - gear (maxord 2), reltol 3e-4, trtol 50
+     - tt
+     - 0.955
+     - 0.0375
+     - 1.874
+     - 178
+   * - gear (maxord 2), reltol 3e-4, trtol 50
+     - ss_cold
+     - 1.001
+     - 0.0003
+     - 1.873
+     - 165
+   * - gear (maxord 2), reltol 3e-4, trtol 50
+     - ff_hot
+     - 28.50
+     - 3.5633
+     - 1.999
+     - 198
+   * - gear (maxord 2), reltol 1e-4, trtol 50
+     - tt
+     - 1.377
+     - 0.0002
+     - 1.985
+     - 274
+   * - trap, reltol 3e-5
+     - tt
+     - 1.068
+     - 0.0015
+     - 2.051
+     - 586
+   * - trap, reltol 3e-5
+     - ss_cold
+     - 0.561
+     - 0.0083
+     - 1.939
+     - 616
+   * - trap, reltol 3e-5
+     - ff_hot
+     - 1.660
+     - 0.0003
+     - 2.152
+     - 589
+   * - gear (maxord 2), reltol 3e-5
+     - tt
+     - 1.096
+     - 0.0042
+     - 2.047
+     - 823
+   * - gear (maxord 2), reltol 3e-5
+     - ss_cold
+     - 0.613
+     - 0.0008
+     - 1.936
+     - 782
+   * - gear (maxord 2), reltol 3e-5
+     - ff_hot
+     - 1.641
+     - 0.0005
+     - 2.151
+     - 775
+   * - trap, reltol 1e-5
+     - tt
+     - 1.054
+     - 0.0033
+     - 2.054
+     - 905
+
+Over settings of about the present accuracy (xmu, bypass, gear) the carry
+DNL at tt lies anywhere from 0.94 to 1.43 LSB, and a 10 % change of vntol
+alone moves it by 0.013 LSB, so every figure of this deck carries a
+numerical part of a few tenths of an LSB. The trapezoidal runs settle
+towards 1.05 LSB at tt as the tolerance tightens, and at reltol 3e-5 the two
+integration methods still differ by 0.02 to 0.05 LSB. Against the
+trapezoidal run at 3e-5 the present deck lies 0.08, 0.13 and 0.10 LSB off at
+tt, ss_cold and ff_hot, reads the bootstrap peak 0.03 to 0.06 V low and puts
+the first conversion at ss_cold 0.05 LSB too high. Looser truncation (trtol,
+chgtol) halves the run but moves the DNL by 0.2 LSB or more, and with gear
+at trtol 50 the conversion at ff_hot broke down. No setting was found that
+is faster and keeps the figures within 0.02 LSB and 0.01 V, so the deck
+keeps its settings. A deck settled to about 0.03 LSB (reltol 3e-5) takes
+twice the present time.
