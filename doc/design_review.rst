@@ -220,7 +220,7 @@ unless the row says otherwise.
        0.02 LSB that a replacement must meet, so the weights bench still
        runs array and clkgen (R5). No solver setting of the full deck was
        found that is faster and keeps its figures within 0.02 LSB, so it
-       keeps the trapezoidal rule at reltol 3e-4 (failure note 31). The
+       keeps the trapezoidal rule at reltol 3e-4 (failure note 34). The
        trials on the nominal seed, each the present deck with one change,
        gave the carry DNL below (schematic, ngspice CPU seconds on one
        thread).
