@@ -53,13 +53,18 @@ xxp x xon pre vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 * The gate discharge is enabled only once x is lifted, which follows the
 * grounding of boot_bottom, so the gate has come down with boot_top first.
 * It must take the gate below the source's threshold before P1 moves Ca's
-* bottom plate, against 11 fF of drawn wiring on the gate. The diode xgk
+* bottom plate, against 11 fF of drawn wiring on the gate, which with x
+* lifted by logic right after boot_bottom is grounded leaves about a
+* nanosecond to spare on the extracted array at tt. The diode xgk
 * stops the gate a threshold above gds, since boot_top sits at VDD over the
 * discharged gate and the edges of the next turn-on kick the gate below its
 * resting level.
-xgc gate vdd mid mid sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62
-xgd mid gdw knee vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62
-xgk knee knee gds vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62
+* The three stay at 0.42 um: at six times that width their leak into the
+* replica's held gate moved Cb's top by 2 mV over a tracking hold at
+* ff_hot (function 1.36 LSB against 0.42 LSB).
+xgc gate vdd mid mid sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgd mid gdw knee vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xgk knee knee gds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ar_boost
 
 * gate library

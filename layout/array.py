@@ -687,7 +687,7 @@ def set_unit(devices):
 # alone carries the replica bootstrap. The lengths come from the extraction
 # and must be set again when the switches or the routing change (make
 # array-retrim prints them).
-TRIM_UM = {"A": 4.060, "B": -10.315}
+TRIM_UM = {"A": 3.915, "B": -10.330}
 TRIM_FF_PER_UM = 0.235
 
 # Track trim of pair A's two top plates together, in um, negative for pair
@@ -695,7 +695,7 @@ TRIM_FF_PER_UM = 0.235
 # difference of their top-plate wiring over about 1 pF, and pair B's longer
 # run to its switch block would otherwise put 2 % (10 LSB at 511/512)
 # between the pairs.
-PAIR_TRIM_UM = 107.295
+PAIR_TRIM_UM = 107.385
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 
