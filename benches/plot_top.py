@@ -7,12 +7,13 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kavringtune import rawfile  # noqa: E402
+from kavringtune import rawfile, waveform  # noqa: E402
 
 
 def main(raw_path, png_path):
@@ -28,6 +29,14 @@ def main(raw_path, png_path):
     bottom.legend(loc="upper right", fontsize=8)
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
+
+    # live MODE change, leaving out the supply ramp
+    vdd = raw["v(vdd)"]
+    turns = waveform.crossings(raw.scale, raw["v(mode)"], vdd.max() / 2, "both")
+    for turn in turns[np.interp(turns, raw.scale, vdd) > 0.9 * vdd.max()]:
+        for axis in (top, bottom):
+            axis.axvline(turn * 1e6, color="gray", linestyle="--", linewidth=0.6)
+    top.set_title("MODE changes at the dashed line", fontsize=8, loc="right")
     figure.tight_layout()
     figure.savefig(png_path, dpi=80)
 

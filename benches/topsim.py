@@ -6,8 +6,10 @@ import os
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT        = Path(__file__).resolve().parents[1]
 COSIM_IMAGE = ROOT / "build" / "rtl" / "sequencer_cosim.vvp"
+CHANGE_ON   = ".param change  = 1"
+CHANGE_OFF  = ".param change  = 0"
 
 
 def deck_text(mode):
@@ -19,6 +21,11 @@ def deck_text(mode):
     rest = rest.replace("$ROOT", str(ROOT))
     if "$ROOT" in rest or "sequencer_cosim.vvp" not in rest:
         raise SystemExit("top.sp no longer has the expected includes")
+
+    # power and agreement are taken at one speed, so the MODE change is left out
+    if rest.count(CHANGE_ON) != 1:
+        raise SystemExit(f"top.sp no longer holds the line '{CHANGE_ON}'")
+    rest = rest.replace(CHANGE_ON, CHANGE_OFF)
     header = [
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",

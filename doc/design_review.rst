@@ -112,8 +112,18 @@ unless the row says otherwise.
      - minor
      - lowbias is MODE ANDed with the synchronised cut, so the bias returns
        at once when MODE falls.
-     - sequencer testbench. The live MODE change in the top bench is not
-       built yet and is listed as pending.
+     - sequencer testbench, and one live change at the end of every top
+       run (schematic, ``signoff sim signoff/kavringtune.toml top --corner
+       tt --at mode=0`` and ``mode=1``). MODE rising half a cycle before
+       edge 22 cuts the bias at the next cycle 0, and the first tracking
+       conversion (1023 after 256) is 0.02 LSB off the acquisition line,
+       settles to 0.22 LSB and has its common mode 5.0 mV off. MODE falling
+       half a cycle after edge 22 restores the bias 3.1 ns later, and the
+       two acquisition conversions after it (0, then 1023) are within
+       0.20 LSB of the tracking line, settle to 0.09 LSB and hold their
+       common mode within 4.5 mV. The tracking output read 0.5 us after the
+       fall is 56 mV off VCM in common mode, so cm_settling is missed in
+       tracking (failure note 31). Open.
    * - S1
      - Clocked by CLK, the control latches open on the very edge that ends
        P1, so a bit that wins the race reaches Ca's bottom plate (about 40

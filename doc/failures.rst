@@ -469,3 +469,27 @@ DNL, about 1024 times that fraction, scatters by 0.1 LSB with the tolerance
 in both decks. The array-only deck now runs at reltol 3e-5. The full deck
 still runs at 3e-4, since a run at 3e-5 takes 10 to 12 minutes a seed
 instead of 5.
+
+31 A live MODE fall kicks the output common mode
+================================================
+
+The top bench ends every run with one live MODE change. In the tracking run
+at tt (schematic, ``signoff sim signoff/kavringtune.toml top --corner tt
+--at mode=1``) MODE falls half a cycle after edge 22 of the third
+conversion, and the output of that conversion, read 0.5 us later, is 56 mV
+above VCM against the 10 mV of cm_settling. Its differential level moved by
+only 0.2 mV. The same deck run again in ngspice with the OTA's inner nodes
+saved shows the cause. When LOWBIAS falls, the series switches of the seven
+sink fingers close, their sources (kpb, knb) fall from 0.23 V to ground
+within 2 ns, and VCMFB, which only the CMFB capacitors hold, falls 48 mV
+with them. The loop then lifts the output common mode until VCMFB is back at
+0.591 V, which leaves the output 56 mV high. The CMFB refresh takes out
+about 10% of the error in every CLK cycle at either speed, so 17 to 18
+cycles pass before the common mode is within 10 mV (6 us at 3 MHz).
+
+The cut in the other direction kicks the common mode 52 mV the other way,
+but the first tracking conversion is read 30 cycles later, at -5.0 mV. The
+first acquisition conversion after the fall is read 25 cycles after it, at
+4.5 mV. Every output read within about 17 cycles of a bias switch is off in
+common mode. The cure belongs in the OTA's finger switching or in the CMFB,
+which are unchanged so far.
