@@ -111,19 +111,26 @@ unless the row says otherwise.
        the bias stays cut for the synchroniser's cycles.
      - minor
      - lowbias is MODE ANDed with the synchronised cut, so the bias returns
-       at once when MODE falls.
+       at once when MODE falls. The stripes that the bias switch cuts in
+       the OTA and the bias block are switched at their drains, and MOS
+       dummies on VCMFB, VBP, IBIAS and VBN take back their gate charge,
+       so a switch leaves no charge on VCMFB (failure note 31).
      - sequencer testbench, and one live change at the end of every top
        run (schematic, ``signoff sim signoff/kavringtune.toml top --corner
-       tt --at mode=0`` and ``mode=1``). MODE rising half a cycle before
-       edge 22 cuts the bias at the next cycle 0, and the first tracking
-       conversion (1023 after 256) is 0.02 LSB off the acquisition line,
-       settles to 0.22 LSB and has its common mode 5.0 mV off. MODE falling
-       half a cycle after edge 22 restores the bias 3.1 ns later, and the
-       two acquisition conversions after it (0, then 1023) are within
-       0.20 LSB of the tracking line, settle to 0.09 LSB and hold their
-       common mode within 4.5 mV. The tracking output read 0.5 us after the
-       fall is 56 mV off VCM in common mode, so cm_settling is missed in
-       tracking (failure note 31). Open.
+       C --at mode=0`` and ``mode=1``). At tt, MODE rising half a cycle
+       before edge 22 cuts the bias at the next cycle 0, and the first
+       tracking conversion (1023 after 256) is 0.07 LSB off the
+       acquisition line, settles to 0.25 LSB and has its common mode
+       3.1 mV off. MODE falling half a cycle after edge 22 restores the
+       bias 3.2 ns later, and the two acquisition conversions after it
+       (0, then 1023) are within 0.08 LSB of the tracking line, settle to
+       0.07 LSB and hold their common mode within 0.8 mV. The tracking
+       output read 0.5 us after the fall is 4.8 mV off VCM in common mode
+       (56 mV before the fix), 4.5 mV at ss_cold and 6.1 mV at ff_hot.
+       The acquisition runs at ss_cold and ff_hot were not made. At
+       ff_hot the acquisition conversions after the fall lie 2.5 LSB off
+       the tracking line, a gain step between the modes that the circuit
+       before the fix shows too (failure note 31). Open at ff_hot.
    * - S1
      - Clocked by CLK, the control latches open on the very edge that ends
        P1, so a bit that wins the race reaches Ca's bottom plate (about 40

@@ -491,5 +491,136 @@ The cut in the other direction kicks the common mode 52 mV the other way,
 but the first tracking conversion is read 30 cycles later, at -5.0 mV. The
 first acquisition conversion after the fall is read 25 cycles after it, at
 4.5 mV. Every output read within about 17 cycles of a bias switch is off in
-common mode. The cure belongs in the OTA's finger switching or in the CMFB,
-which are unchanged so far.
+common mode.
+
+The edge itself is not what stays. The CMFB holds the charge of the VCMFB
+node, and the gates on that node hold a different charge in each mode, so
+the difference lands on the sense capacitors as a common-mode error that the
+refresh then removes at 10% a cycle. A deck of 112 sink stripes with their
+gate line held by 10 pF, run by hand at tt, ss_cold and ff_hot, gave that
+difference. With the switch at the source it is 12.0 fC at tt, since the
+cut stripe's source rises to the folding node and its channel empties. With
+the switch at the drain it is 7.4 fC (6.8 to 8.0 fC over the corners) of the
+other sign, since the cut stripe keeps its whole channel at zero drain
+voltage and a conducting one holds about half of it. Moving the switches
+alone therefore only halves the kick and turns it round.
+
+The fix has three parts:
+
+- The cut stripes of the OTA and of the bias legs are switched at their
+  drains, so their sources stay on the rail.
+- MOS dummies on each gate line take the rest back. Their source and drain
+  are tied to the opposite bias level, so a channel forms under them as the
+  stripes' channels shrink. One 0.5/0.5 um dummy moves 0.63 fC, as much as
+  9.6 sink stripes to within 2% at the three corners, so each side carries
+  12 dummies on VCMFB. VBP carries 27 PMOS dummies for the tail, 13 for each
+  group of PMOS sources and 5 for the bias legs (one moves as much as 4.1 to
+  4.5 stripes), IBIAS carries 4 and VBN 1. The diode fingers of VBPC and
+  VBNC move only 2 to 3 fC, a fifth of one dummy of their size, and have
+  none.
+- The OTA's LOWBIAS inverter is four times wider. With the dummies on its
+  output the sinks switched several ns after the PMOS stripes, and the
+  output common mode stepped by 65 mV at the cut instead of 36 mV.
+
+The bias lines were checked in the loop bench's charge-transfer loop, run by
+hand with LOWBIAS stepped at the fast clock. With the switches at the
+sources VBP moved by up to 170 mV at a switch, VBPC by 120 mV, VBNC by
+180 mV and VBN, which the CMFB samples in every cycle, by 85 mV, each for a
+few hundred ns. Now VBP and VBPC move by up to 58 and 74 mV and are within
+16 mV again after 50 ns. VBNC moves by up to 72 mV and is still 26 mV off
+200 ns after the cut, when its leg runs at an eighth of its current, and
+VBN moves by 17 mV.
+
+The table below gives the top bench before and after the fix (schematic,
+``signoff sim signoff/kavringtune.toml top --corner C --at mode=M``). Every
+run ends with the live change, and cm_err_mv is the worst conversion of the
+run. The run before the fix at ss_cold was not made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and mode
+     - fit_err_lsb
+     - settle_lsb
+     - cm_err_mv
+   * - tt, tracking, before
+     - 0.433
+     - 0.144
+     - 56.0
+   * - tt, tracking, after
+     - 0.396
+     - 0.128
+     - 4.81
+   * - tt, acquisition, before
+     - 0.484
+     - 0.220
+     - 5.02
+   * - tt, acquisition, after
+     - 0.465
+     - 0.255
+     - 3.15
+   * - ss_cold, tracking, after
+     - 0.489
+     - 0.084
+     - 4.49
+   * - ff_hot, tracking, before
+     - 2.47
+     - 0.183
+     - 71.0
+   * - ff_hot, tracking, after
+     - 2.55
+     - 0.174
+     - 6.44
+
+What remains at the switch (4.8 mV at tt, 4.5 mV at ss_cold, 6.1 mV at
+ff_hot on the tracking conversion read 0.5 us after the fall) comes from the
+transient, not from a kept charge. When the drain switches close, the
+stripes' drain nodes, which sit on the rail while cut, share their charge
+with the tail, the folding nodes and the source nodes, and the output common
+mode rises by about 50 mV for some tens of ns. The refresh takes in part of
+that while it lasts.
+
+The switches now sit on the folding, tail and source nodes, which costs up
+to 5 deg of differential and 7 deg of common-mode phase margin in
+acquisition (loop bench, schematic, ``signoff sim signoff/kavringtune.toml
+loop --corner C``), as the table below gives in degrees for acquisition and
+tracking. One wide switch for each group of stripes took the margin back
+(72.2 deg at ss_cold in acquisition), but the first tracking conversion
+after the cut then drifted by 0.49 LSB over its hold at tt, so every stripe
+keeps its own switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dm_pm_deg before
+     - dm_pm_deg after
+     - cm_pm_deg before
+     - cm_pm_deg after
+   * - tt
+     - 82.2 / 83.5
+     - 78.0 / 84.6
+     - 72.3 / 77.7
+     - 65.4 / 76.3
+   * - ss_cold
+     - 72.5 / 81.4
+     - 67.2 / 82.5
+     - 68.2 / 74.5
+     - 62.2 / 71.4
+   * - ff_hot
+     - 84.5 / 84.9
+     - 81.3 / 85.8
+     - 77.2 / 80.9
+     - 70.6 / 79.8
+
+The margins before the fix at ss_cold and ff_hot are those of the last CI
+run. Power and noise are unchanged at tt (schematic, ``signoff sim
+signoff/kavringtune.toml power --corner tt`` and ``noise --corner tt``):
+113.5 uW in acquisition and 15.2 uW in tracking, and an estimated 153 and
+321 uV rms at 85 C.
+
+The tracking run at ff_hot misses function by 2.55 LSB, because the
+acquisition conversions after the fall lie 2.5 LSB off the tracking line
+(full scale 583.8 mV against 581.0 mV). The same run of the circuit before
+the fix gives 2.47 LSB, so that step between the modes at ff_hot does not
+come from this fix, and its cause is not found yet.
