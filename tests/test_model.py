@@ -2,26 +2,17 @@
 # test_model.py  model bench and sequencer bench measurements
 # ============================================================================
 
-import importlib.util
 import json
-from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import load_bench
 
 from kavringtune import linearity, spectrum
 
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
 VREF    = 0.6
 LSB     = 2 * VREF / 1024
-
-
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 model = load_bench("model")

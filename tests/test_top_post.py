@@ -2,26 +2,16 @@
 # test_top_post.py  run codes and MODE change of the top bench
 # ============================================================================
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
+from conftest import load_bench
 
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
 VDD     = 1.8
 FAST    = 40e-9
 SLOW    = 320e-9
 EDGE    = 0.5e-9
 DELAY   = 3e-9
-
-
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 top_post = load_bench("top_post")
