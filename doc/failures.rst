@@ -930,3 +930,72 @@ acquisition conversions after the fall lie 2.5 LSB off the tracking line
 (full scale 583.8 mV against 581.0 mV). The same run of the circuit before
 the fix gives 2.47 LSB, so that step between the modes at ff_hot does not
 come from this fix, and its cause is not found yet.
+
+36 Channel couplings of the extracted array in the whole circuit
+================================================================
+
+With the extracted array, the top bench (tt, mode 0, nominal seed) put code
+512 9.08 LSB off the line and the held output moved by 1.55 LSB while the
+other pair converted. The pair levels held in the wait phase agreed with the
+weights bench within 0.25 mV for the same code and pair, so the error arose
+in the output phase, through two couplings of the drawn channel.
+
+The channel placed the switch nets' tracks in name order, which put vgp
+beside voutp over the whole row with 21.9 fF between them. The OTA input is
+reset to VREF while the output still holds the previous code, so this
+capacitor pulled each new output towards the previous one by about 1.3 %.
+Code 1023 after code 0 came out 14.6 mV below its held level. The OTA input
+now runs between the VDD and VSS tracks, and 0.22 fF is left to the output.
+
+The top plates rose from the matrix on met3 across the bottom-plate tracks,
+which put 3.7 fF between the tops of one pair and the bottoms of the other
+on each side. The holding pair's bottoms are the OTA's virtual ground, so the
+converting pair's tops moved the output as they went from reset to their new
+level. The charge from the other pair's plates gave the output's change over
+the hold in every conversion, changes of up to 1.26 mV, within 0.35 mV. The tops now rise on met4 over a
+VREF strip on met3, which leaves 1.5 fF. A trial extraction with 4.2 um
+between the matrix columns left 0.8 fF, so about half of the remainder lies
+between neighbouring columns of the matrix. The trims were set again for the
+new wiring.
+
+The table below gives the runs in order (extracted array, tt, nominal seed,
+top bench mode 0 unless stated). The rows marked as removed ran the top deck
+by hand with those capacitors taken out of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Fit (LSB)
+     - Settling (LSB)
+     - lsb_mv
+   * - as drawn before
+     - 9.08
+     - 1.55
+     - 0.947
+   * - vgp to voutp removed
+     - 1.43
+     - 1.30
+     - 0.965
+   * - also every capacitor between one pair's plates and the other's, and
+       from the OTA input to the tops, removed
+     - 1.28
+     - 0.12
+     - 0.967
+   * - OTA input between the supply tracks
+     - 1.55
+     - 1.43
+     - 0.965
+   * - also tops on met4 over VREF
+     - 1.26
+     - 0.66
+     - 0.960
+   * - the same, mode 1
+     - 0.12
+     - 0.51
+     - 0.962
+
+On the last layout the weights bench gives 0.48 LSB of carry DNL at tt
+(0.37 LSB within a pair, pair offset 0.12 LSB, lsb_mv 0.966), against
+0.86 LSB before. The fit left in mode 0 is the held levels' own error at
+511 (0.97 LSB). The settling rows stay open on the remaining 1.5 fF.

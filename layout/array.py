@@ -43,6 +43,7 @@ STUB = 0.26           # met1 stub width, encloses a via1 by 0.055
 TRACK = 0.30          # met2 track width, encloses a via2 by 0.05
 TRACK_PITCH = 0.45
 M3_STUB = 0.34
+SHIELD = 0.9          # VREF strip under a top-plate riser
 M3_PITCH = 0.70
 UNIT = 10.0           # MIM sub-unit side, set from the schematic
 PLATE = 0.6           # met3 bottom plate beyond the MIM
@@ -687,7 +688,7 @@ def set_unit(devices):
 # alone carries the replica bootstrap. The lengths come from the extraction
 # and must be set again when the switches or the routing change (make
 # array-retrim prints them).
-TRIM_UM = {"A": 3.915, "B": -10.330}
+TRIM_UM = {"A": 7.860, "B": -8.255}
 TRIM_FF_PER_UM = 0.235
 
 # Track trim of pair A's two top plates together, in um, negative for pair
@@ -695,7 +696,7 @@ TRIM_FF_PER_UM = 0.235
 # difference of their top-plate wiring over about 1 pF, and pair B's longer
 # run to its switch block would otherwise put 2 % (10 LSB at 511/512)
 # between the pairs.
-PAIR_TRIM_UM = 107.385
+PAIR_TRIM_UM = 105.800
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 
@@ -919,11 +920,16 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
         if net == vref:
             shapes.rect("met3", x - M3_STUB / 2, y_low - 0.25, x + M3_STUB / 2, plane_low + 0.3)
         elif net in spans:
-            y_turn = plane_low - 0.7
-            shapes.rect("met3", x - M3_STUB / 2, y_low - 0.25, x + M3_STUB / 2, y_turn + 0.25)
-            shapes.square("via3", x, y_turn, 0.2)
-            riser(x - 0.3, y_turn - 0.3, x + 0.3, y_turn + 0.3)
-            riser(x - 0.15, y_turn, x + 0.15, band_top + 0.3)
+            # A top plate rises on met4 from the matrix over a VREF strip on
+            # met3. Risers on met3 crossed the other pair's bottom-plate
+            # tracks, which put 3.7 fF between the tops of one pair and the
+            # bottoms of the other on each side, and the converting pair's
+            # tops then moved the held output by up to 1.3 LSB.
+            shapes.square("via3", x, y_low, 0.2)
+            riser(x - 0.3, y_low - 0.3, x + 0.3, y_low + 0.3)
+            riser(x - 0.15, y_low, x + 0.15, band_top + 0.3)
+            shapes.rect("met3", x - SHIELD / 2, y_low + ISLAND / 2 + 0.3, x + SHIELD / 2,
+                        plane_low + 0.3)
             drop(x, rows[0])
             used.setdefault((net, rows[0]), []).append(x)
         else:
@@ -1033,6 +1039,15 @@ def build_half(devices, pairs, extra_devices, core, connectors, trim, pair_trim)
     _, row_stubs, _ = row(Shapes(), 0.0, [])
     switch_nets = {net for _, _, net in row_stubs}
     extra = [n for n in sorted(switch_nets) if n not in order]
+
+    # The OTA input runs between the two supply tracks. Beside the output
+    # track it took 22 fF from it, which carried 1.3 % of each output into
+    # the next.
+    supply = pick(devices, f"{pairs['A']}.xoap")["nets"][3]
+    ground = pick(devices, f"{pairs['A']}.xta")["nets"][3]
+    ota_input = pick(devices, f"{pairs['A']}.xva")["nets"][2]
+    extra = [n for n in extra if n not in (supply, ota_input, ground)]
+    extra += [supply, ota_input, ground]
     order = extra + [None] + order[:4] + [None, None] + order[4:]
     y_bottom = rise + 1.0
     y_stack = y_bottom + (len(order) - 1) * TRACK_PITCH + 2.1
