@@ -130,97 +130,47 @@ the join bootstrap and mirrored for the replica, with its own nodes
 (gate, boot_bottom, boot_top, x, mid and the discharge diode's knee) routed
 inside it and its top-plate descents planned once, so the replica carries
 exactly the join bootstrap's wiring. Its isolated p-wells share one deep
-n-well whose ring is VDD, and Magic extracts their junctions as plain
-capacitors to VDD (1.6 fF on boot_bottom and 1.8 fF on mid with their
-wiring). The slow inverters and the gates of each bootstrap sit outside
+n-well whose ring is VDD. The bootstrap's gates and slow stages sit outside
 its core, and the NOR that resets the OTA inputs is drawn once on the
 centre line beside the connectors. The script refuses a schematic whose
-hand-drawn subcircuits (gates, bootstrap core, pair) hold other devices
-than it draws, or any device that it does not draw exactly once. The port
-p2b_a (p2b_b) drives nothing inside the array, keeps a labelled piece of
-met3, and netgen matches it as an unconnected pin.
+hand-drawn subcircuits hold other devices than it draws, or any device
+that it does not draw exactly once.
 
 The drawn array passes KLayout and Magic DRC and matches its schematic in
-Magic and netgen, 260 devices and 33 ports, and LVS catches the planted
-layout fault (`signoff run signoff/array.toml --only drc,lvs,pex,faults
--j 2`). The table below gives its
-extracted top-plate figures from `make array-report`, which runs `signoff
-extract` and `kavringtune/extraction.py`.
+Magic and netgen, and LVS catches the planted layout fault (CI run of
+`signoff run signoff/array.toml`). The table below gives its extracted
+top-plate figures from `make array-report`, which runs `signoff extract`
+and `kavringtune/extraction.py`.
 
 | Pair | C_ab (fF) | Cpa (fF) | Cpb (fF) | Cpa - Cpb (fF) |
 |---|---|---|---|---|
-| pa, na | 0.016 | 156.78 | 156.79 | -0.006 |
-| pb, nb | 0.010 | 169.90 | 169.90 | -0.001 |
-| bound | 0.05 | | | 0.15 |
+| pa, na | 0.016 | 182.97 | 187.93 | -4.96 |
+| pb, nb | 0.010 | 182.98 | 187.99 | -5.01 |
+| bound | 0.05 | | | -5.0 +- 0.15 |
 
-The total extracted wiring is 5111 fF and the area 64013 um2. The
-top-plate figures count every net but the MIM itself. They hold about
-42 fF of wiring from each top plate to its own bottom plate, which adds to
-the unit, and 114 fF (pair A) to 127 fF (pair B) to other nets, 82 fF to
-93 fF of it to VREF. The imbalance is taken out by a trim track on the
-lighter plate of each pair (`TRIM_UM` in the script, about 0.23 fF per
-um). Its lengths must be set again whenever the switches or the routing
-change, and `make array-retrim` prints them from a fresh extraction. The
-trims are now 34.545 um (pair A) and 14.205 um (pair B). Pair A's trim
-grew by 14.5 um when the core gained its diode, because the wider core moved
-pair A's Cb switch risers apart, where each sees more VREF fill. The
-join switch (1.5 um) takes its gate contact on li over the whole channel,
-which shields its source contact from its drain diffusion, since the
-coupling between them is counted in C_ab.
+The top-plate figures count every net but the MIM itself: about 41 fF of
+wiring to the plate's own bottom plate, which adds to the unit (Ca and Cb
+within 0.13 fF), 106 fF to 109 fF to VREF and 36 fF to 39 fF to other
+nets, 2.2 fF of it to the output. The total extracted wiring is 6335 fF
+and the area 76326 um2. The OTA input's track runs between the supply
+tracks, 0.22 fF from the output's, and the top plates rise from the matrix
+on met4 over a VREF strip (failure note 36). Three trims are drawn as extra track
+length (`TRIM_UM` and `PAIR_TRIM_UM` in the script, about 0.23 fF per
+um), and `make array-retrim` prints new lengths from a fresh extraction
+whenever the switches or the routing change. Pair A's two top plates
+carry a common 106 um track, because pair B's plates run further to its
+switches and the bit's lift is C / (C + Cp), so the pairs' loads must be
+equal (within 0.04 fF now). Within each pair Cb's top carries 5 fF more
+than Ca's. That offset takes out the part of the join bootstrap's charge
+that depends on the tops' level and that the replica does not match
+(failure note 33), at tt.
 
 The report also gives the extracted total of each own net of the two
-bootstrap cores of every pair, which the replica must match. The table
-below gives side P. Side N has the same figures, since it is the same
-cell mirrored.
+bootstrap cores of every pair, which the replica must match. They agree
+within 0.016 fF: boot_bottom 19.39 fF, boot_top 12.97 fF, gate 11.19 fF,
+x 9.75 fF, mid 5.88 fF and knee 1.97 fF in both cores of both pairs.
 
-| Net | Join A (fF) | Replica A (fF) | A, join - replica | Join B (fF) | Replica B (fF) | B, join - replica |
-|---|---|---|---|---|---|---|
-| boot_bottom | 19.39 | 19.38 | +0.003 | 19.39 | 19.40 | -0.005 |
-| boot_top | 12.97 | 12.98 | -0.008 | 12.97 | 12.99 | -0.015 |
-| gate | 11.19 | 11.19 | +0.000 | 11.19 | 11.19 | -0.001 |
-| x | 9.75 | 9.75 | -0.000 | 9.75 | 9.76 | -0.001 |
-| mid | 5.88 | 5.87 | +0.001 | 5.88 | 5.88 | -0.001 |
-| knee | 1.97 | 1.97 | -0.000 | 1.97 | 1.97 | -0.000 |
-
-The wiring between a top plate and its own bottom plate differs between
-Ca and Cb by -0.81 fF in pair A and +0.25 fF in pair B, a systematic
-ratio error of up to 0.1% that the trim does not take out. The
-bootstrap's own nodes carry 2.0 fF (knee) to 19.4 fF (boot_bottom) of
-wiring and the join switch's gate 11.2 fF, against the 1 fF to 2.5 fF
-that the schematic once estimated.
-
-The extracted array was tried in every bench of
-`signoff/kavringtune.toml`. A bench names the array's inner nets by their
-schematic paths (v(xarr.xpa.cb_top)). signoff renames them in the decks
-that it runs, and the benches that write their own decks take the name
-from the simulated netlist (`kavringtune/probes.py` for the weights
-decks, `kavringtune/netnames.py` for the top bench's post script), where
-the flat extraction calls that net xpa_cb_top. The table below gives the
-runs at tt on the nominal seed (`signoff sim signoff/kavringtune.toml
-BENCH --corner tt --samples 0 -j 1` with the array's layout key, and the
-same with `--schematic`), first with the join bootstrap as drawn at that
-time and then with the present one, which grounds boot_bottom from the
-same edge of P2 as its transmission gate and drives the P2 lines with
-four-fold gates.
-
-| Bench | Figure | Extracted, earlier | Extracted, present | Schematic, present |
-|---|---|---|---|---|
-| loop | dm_pm_deg, mode 0 / 1 | 84.5 / 85.9 | | |
-| weights | dnl_lsb | 86.7 | 50.2 | 1.14 |
-| weights | lsb_mv | 0.822 | 0.957 | 1.147 |
-| weights | pair_offset_lsb | 127.3 | 15.9 | 0.00 |
-| weights | boot_vmax_v | 1.91 | | 2.00 |
-| array_weights | dnl_lsb (array.toml) | | 28.3 | |
-
-The loop is stable on the extracted array, but the extracted array does
-not convert. The first cause found was at the end of each P2, where the
-extracted p2_a net (127 fF of wiring, 168 fF on p2_b) slowed the falling
-edge to about 2 ns and boot_bottom was grounded while the transmission
-gate still tied it to Ca's top. The present bootstrap removes that race,
-but the extracted array is still far off, for a cause not yet found, so
-the DAC's benches simulate the schematic and the drawn array is judged by
-`signoff/array.toml` alone. The picture below is generated by `make
-layout-picture`.
+The picture below is generated by `make layout-picture`.
 
 ![array layout](doc/array_layout.png)
 
@@ -247,7 +197,9 @@ followed by `signoff run signoff/kavringtune.toml`. `make layout` draws
 the array into `build/layout/array.gds`, and `make array-report` extracts
 it and prints its top-plate figures. `make seqbench`
 runs the sequencer bench around the model and `make flow` the OpenROAD
-flow of the sequencer.
+flow of the sequencer. `make crossings` runs the shortest benches once at
+the five crossing corners of the design review (about 70 minutes, outside
+CI) and writes its results into `build/crossings/`.
 
 ## 3 Project layout
 
