@@ -29,26 +29,26 @@ folded-cascode OTA into the 1 pF load. Full scale is +-0.6 V differential
 The table below gives the figures of the CI run (`signoff run
 signoff/kavringtune.toml`, which `.ci/run` calls) on a clean clone. That
 run simulated the array's schematic, so every transistor figure in these
-tables comes from the schematic with estimated wire loads, and the model
-figures come from the real-number model with bit weights simulated on the
-schematic. The array is drawn and checked, but its extracted netlist does
-not convert yet, so the DAC's benches still simulate its schematic, which
-no longer carries wire-load estimates. The extracted array's figures are
-given with the layout below. Mode 0 is acquisition
-(1 MS/s) and mode 1 tracking (125 kS/s). Two figures in a corner's column
-are mode 0 / mode 1.
+tables comes from the schematic, and the model figures come from the
+real-number model with bit weights simulated on the schematic. The array
+is drawn and judged on its extracted netlist by its own configuration,
+whose figures follow the layout below. Mode 0 is acquisition (1 MS/s) and
+mode 1 tracking (125 kS/s). Two figures in a corner's column are mode 0 /
+mode 1. Every top run ends with one live MODE change (MODE rises in the
+acquisition run and falls in the tracking run), and the conversions after
+it are judged with the others.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function (top.fit_err_lsb) | 1 LSB | 0.53 / 0.26 | 0.48 / 0.52 | 0.51 / 0.72 | met, function_typical too |
-| settling (top.settle_lsb) | 0.5 LSB | 0.12 / 0.15 | 0.13 / 0.13 | 0.33 / 0.18 | met |
-| cm_settling (top.cm_err_mv) | 10 mV | 1.3 / 5.5 | 2.9 / 3.1 | 1.3 / 6.5 | met |
-| phase_margin (loop.dm_pm_deg) | 60 deg | 82.2 / 83.5 | 72.5 / 81.4 | 84.5 / 84.9 | met |
-| cmfb_stability (loop.cm_pm_deg) | 45 deg | 72.3 / 77.7 | 68.2 / 74.5 | 77.2 / 80.9 | met |
-| noise at 85 C (noise.vn_uvrms, estimate) | 500 uV | 152 / 320 | 153 / 319 | 152 / 322 | met |
-| model_agreement (agree.err_lsb) | 0.5 LSB | 0.99 / 0.77 | 0.73 / 0.69 | 1.08 / 0.02 | missed at five points |
-| power_acquisition (power.total_uw) | 180 uW | 113.5 | | | met |
-| power_tracking (power.total_uw) | 30 uW (stretch 20) | 15.7 | | | met, stretch too |
+| function (top.fit_err_lsb) | 1 LSB | 0.52 / 0.49 | 0.45 / 0.45 | 2.15 / 2.51 | missed at ff_hot (the gain step between the modes), function_typical met |
+| settling (top.settle_lsb) | 0.5 LSB | 0.26 / 0.45 | 0.25 / 0.11 | 0.23 / 0.12 | met |
+| cm_settling (top.cm_err_mv) | 10 mV | 3.9 / 5.7 | 3.5 / 5.1 | 4.9 / 6.1 | met |
+| phase_margin (loop.dm_pm_deg) | 60 deg | 78.0 / 84.6 | 67.2 / 82.5 | 81.3 / 85.8 | met |
+| cmfb_stability (loop.cm_pm_deg) | 45 deg | 65.5 / 76.3 | 62.2 / 71.4 | 70.6 / 79.8 | met |
+| noise at 85 C (noise.vn_uvrms, estimate) | 500 uV | 153 / 321 | 154 / 321 | 152 / 317 | met |
+| model_agreement (agree.err_lsb) | 0.5 LSB | 0.52 / 0.51 | 0.64 / 0.48 | 0.61 / 0.71 | missed at five points |
+| power_acquisition (power.total_uw) | 180 uW | 121.2 | | | met |
+| power_tracking (power.total_uw) | 30 uW (stretch 20) | 16.2 | | | met, stretch too |
 
 The mismatch rows run 20 fixed seeds at tt. The weights bench simulates
 the array with clkgen, and the model bench takes each seed's weights from
@@ -57,11 +57,16 @@ same corner and seed measures them.
 
 | Row | Limit | Worst seed | All seeds | Status |
 |---|---|---|---|---|
-| dnl_carries (weights.dnl_lsb, transistors) | 0.5 LSB | 2.09 | 0.72 to 2.09 | missed in every seed |
-| first_conversion (weights.first_conversion_lsb, own row) | 0.1 LSB | 0.15 | 0.0006 to 0.15 | missed in 3 seeds |
-| bootstrap_rating (weights.boot_vmax_v, own row) | 1.95 V | 2.02 | 2.00 to 2.02 | missed in every seed |
-| inl (model.inl_lsb, model) | 1 LSB | 0.89 | 0.48 to 0.89 | met (a single-corner run of the 20 seeds after the phase measurement was mended, see below) |
-| sfdr (model.sfdr_db, model, stretch) | 64 dB | 65.8 | 65.8 to 77.5 | met |
+| dnl_carries (weights.dnl_lsb, transistors) | 0.5 LSB | 4.62 | 0.47 to 4.62 | missed in 19 seeds |
+| first_conversion (weights.first_conversion_lsb, own row) | 0.1 LSB | 0.51 | 0.0005 to 0.51 | missed in 4 seeds |
+| bootstrap_rating (weights.boot_vmax_v, own row) | 1.95 V | 2.07 | 2.02 to 2.07 | missed in every seed |
+| inl (model.inl_lsb, model) | 1 LSB | 0.75 | 0.28 to 0.75 | met |
+| sfdr (model.sfdr_db, model, stretch) | 64 dB | 66.4 | 66.4 to 76.1 | met |
+
+Seed 10 gives 4.62 LSB of carry DNL in the full weights deck, and its
+weights from the array-only deck at reltol 3e-5 give an INL of 0.48 LSB,
+so part of that figure may be the full deck's numerical error (failure
+note 34).
 
 The sequencer's own rows run once.
 
@@ -73,47 +78,31 @@ The sequencer's own rows run once.
 | flow_setup_slack (flow.setup_slack_ns) | 0 ns | 13.23 | met |
 | flow_hold_slack (flow.hold_slack_ns) | 0 ns | 0.157 | met |
 
-The drawn array's own configuration (`signoff run signoff/array.toml`)
-passes DRC, LVS, extraction and its planted fault, and judges the
-extracted array on the nominal seed at every corner: carry DNL 4.1 to
-45 LSB (missed), bootstrap voltage 1.93 V to 2.04 V (missed at two
-corners) and first-conversion change 0.009 to 0.058 LSB (met).
-
-The CI run ended SIGNOFF FAIL in two places that are now mended or
-listed. Eight of the model bench's twenty seeds stopped in the phase
-measurement, where P1 of pair A pulsed once after power-up, before the
-first high phase had loaded clkgen's control latches. The measurement now
-counts stray edges from the second clock edge on, and the twenty seeds then
-give the INL above (`signoff sim signoff/kavringtune.toml model --corner
-tt -j 4`). The planted clkgen fault is no longer caught by
-function_typical and stands in `signoff/pending` as a listed miss.
-
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It adds the `.noise` output of the charge-transfer loop to the
 sampled kT/C of the array taken as 2kT/C. The power counts every source
-that feeds the IP and the sequencer's OpenSTA estimate. In acquisition
-these are VDD 82.5 uW, VREF 1.1 uW, IBIAS 1.2 uW and the sequencer
-24.6 uW, and in tracking VDD 10.8 uW, VREF 0.1 uW, IBIAS 1.2 uW and the
-sequencer 3.1 uW. The routed sequencer's clock-to-output delay lies
-between 0.77 ns and 2.92 ns, and the top bench runs the sequencer at the
-slowest at tt and ss_cold and at the fastest at ff_hot. The nominal-seed
-weights bench (`signoff sim signoff/kavringtune.toml weights --corner C
---samples 0`, schematic) gives a DNL of 1.14 LSB at tt, 0.69 LSB at
-ss_cold and 1.56 LSB at ff_hot, and its largest bootstrap terminal voltage
-is 2.00 V, 1.91 V and 2.09 V there against a 1.95 V rating. The power split
-by source is from the earlier CI run (109.4 uW and 15.1 uW in all). `signoff/pending` lists
-every row not yet met, with its figure and reason, and the parts not built
-yet.
+that feeds the IP and the sequencer's OpenSTA estimate (24.6 uW in
+acquisition and 3.1 uW in tracking). It rose from 113.5 uW to 121.2 uW
+with clkgen's four-fold phase-line drivers and the bootstrap's wider
+gates. The routed sequencer's clock-to-output delay lies between 0.77 ns
+and 2.92 ns, and the top bench runs the sequencer at the slowest at tt and
+ss_cold and at the fastest at ff_hot. `signoff/pending` lists every row
+not yet met, with its figure and reason, and the parts not built yet.
 
 The differential output of the top bench at tt in acquisition, codes 0,
-1023, 512, 511, 255 and 256 from a supply ramp (CI run, schematic):
+1023, 512, 511, 255 and 256 from a supply ramp, then MODE rising and code
+1023 in tracking (schematic):
 
 ![top bench output](doc/top_tt.png)
 
-A clean-clone `.ci/run` with an empty HOME took 2955 s (49 minutes) on
-eight cores, with up to two other simulations beside it, against the
-30-minute aim. The weights bench's twenty seeds of the array with clkgen
-are still the longest part.
+A clean-clone `.ci/run` with an empty HOME took 4238 s (71 minutes) on
+eight cores, with two to four other simulations beside it for most of the
+run, against the 30-minute aim. It ended SIGNOFF FAIL on the function row
+at ff_hot, which the live MODE change in the top bench missed for the first
+time there and which now stands in `signoff/pending`, and SIGNOFF OPEN on
+the drawn array. The weights bench's twenty seeds of the array with clkgen
+are the longest part, and no solver setting shortens them without moving
+their figures (failure note 34).
 
 The array is drawn by `layout/array.py`, a klayout.db script that takes
 every device size from `circuits/array.spice`. Each side's 16 sub-units of
@@ -169,6 +158,28 @@ The report also gives the extracted total of each own net of the two
 bootstrap cores of every pair, which the replica must match. They agree
 within 0.016 fF: boot_bottom 19.39 fF, boot_top 12.97 fF, gate 11.19 fF,
 x 9.75 fF, mid 5.88 fF and knee 1.97 fF in both cores of both pairs.
+
+The drawn array's own configuration (`signoff run signoff/array.toml`,
+run on the present layout after the CI run) passes DRC, LVS, extraction
+and its planted fault, and judges the extracted array on the nominal seed
+at every corner, as the table below gives.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| dnl_carries_drawn (array_weights.dnl_lsb) | 0.5 LSB | 2.82 | 5.85 | 5.17 | missed |
+| bootstrap_rating_drawn (array_weights.boot_vmax_v, own row) | 1.95 V | 2.01 | 1.94 | 2.08 | missed at tt and ff_hot |
+| first_conversion_drawn (array_weights.first_conversion_lsb, own row) | 0.1 LSB | 0.006 | 0.027 | 0.007 | met |
+
+Before the repairs of failure note 33 the extracted array did not convert
+(28 LSB at tt). With the bootstrap's gate discharge devices six times
+wider the same bench gave 0.81, 1.61 and 2.41 LSB, but at that width their
+leak into the replica's held gate moved Cb's top over a tracking hold at
+ff_hot, so they stay narrow and the join switch opens later. In the whole
+circuit the extracted array put code 512 9 LSB off the line until the OTA
+input's track was moved away from the output's (failure note 36). On that
+layout, with the wide devices, the top bench at tt gave 1.26 / 0.12 LSB off
+the line and settled to 0.66 / 0.51 LSB, so the DAC's benches still
+simulate the array's schematic.
 
 The picture below is generated by `make layout-picture`.
 
