@@ -57,9 +57,12 @@ unless the row says otherwise.
        the top plates and a VREF plane and fill over their routes, and a
        trim track that balances the top plates' wiring.
      - The extraction report (``make array-report``, extracted): C_ab
-       0.016 fF and 0.010 fF, Cpa - Cpb -0.003 fF and -0.008 fF for pairs
-       A and B. The dnl_carries_drawn row on the extracted array is not run
-       yet.
+       0.016 fF and 0.010 fF for pairs A and B. Cpa - Cpb is trimmed to
+       -4.96 fF and -5.01 fF against a target of -5.0 fF, which takes out
+       the join bootstrap's level-dependent charge at tt, and the two pairs'
+       mean top-plate loads lie within 0.04 fF (failure note 33). Carry DNL
+       of the extracted array 2.82, 5.85 and 5.17 LSB at tt, ss_cold and
+       ff_hot (``signoff run signoff/array.toml``, present layout). Open.
    * - R4
      - A folded cascode slews at half the planned current, so a full-scale
        step misses 248 ns at ff_hot.
@@ -173,9 +176,14 @@ unless the row says otherwise.
        8e-4 before and 4e-4 after. The P2 residue reads 2e-3 at the bench's
        tolerance, where the trapezoidal rule rings by about 0.4 mV between
        the joined tops, and 2.5e-5 with gear integration on an earlier
-       variant, so it is not a settled figure. Open, because the carry DNL
-       is still 1.14 LSB at tt and 1.56 LSB at ff_hot on the schematic and
-       the extracted array does not convert.
+       variant, so it is not a settled figure. On the extracted array the
+       join switch was still on when P1 began, because its bootstrap's
+       drawn control nets and clkgen's phase lines were slow (failure note
+       33). Its turn-off is now ordered by logic, and the extracted array
+       converts: carry DNL 2.82, 5.85 and 5.17 LSB at tt, ss_cold and
+       ff_hot on its own bench (``signoff run signoff/array.toml``). Open,
+       with the carry DNL over 20 seeds at tt 0.47 to 4.62 LSB on the
+       schematic (CI run).
    * - L2
      - Over 20 seeds at tt the carry DNL spread from 0.21 to 1.20 LSB, with
        a pair offset of sigma 0.31 LSB and about 0.05 LSB of spread on every
@@ -211,8 +219,11 @@ unless the row says otherwise.
        after the gate has joined boot_top (failure notes 22 and 24). Kicks
        of about 0.1 V on the weakly held nodes at turn-on (x, ton, tonb,
        the replica's x) remain.
-     - bootstrap_rating row (weights bench, 20 seeds at tt) and
-       bootstrap_rating_drawn (array bench, every corner). Open.
+     - bootstrap_rating row (weights bench, 20 seeds at tt): 2.02 to
+       2.07 V in the CI run, worst between the replica's x and ground,
+       which the four-fold inverter of the replica's reset now kicks above
+       VDD. bootstrap_rating_drawn (array bench, every corner): 2.01, 1.94
+       and 2.08 V. Open.
    * - L5
      - Tracking at ff_hot put the full scale 2.5 % short and code 512
        2.7 mV high (function 2.66 LSB).
@@ -266,7 +277,8 @@ unless the row says otherwise.
        times for the phase edges (35 to 46 s each), and the array deck
        29 times (model bench 20, agree bench 6, the drawn array's bench 3,
        132 to 147 s each on the schematic).
-     - CI wall time printed by ``.ci/run``, in the README with the load.
+     - CI wall time printed by ``.ci/run``: 4238 s on eight cores with two
+       to four other simulations beside it for most of the run. Open.
 
 2 Crossings
 ===========
