@@ -566,8 +566,17 @@ the pairs, so pair A's tops carry a common trim track.
 
 The charge term moves with the corner, so one trim does not serve all
 three. In the same run the carry DNL was 0.81 LSB at tt, 1.61 LSB at
-ss_cold (radix 2.007) and 2.41 LSB at ff_hot (radix 1.997). The
-dnl_carries rows stay open.
+ss_cold (radix 2.007) and 2.41 LSB at ff_hot (radix 1.997).
+
+The wider gate discharge devices sit in the replica too, where their leak
+into its held gate moved Cb's top by 1.5 to 3 mV over a tracking hold at
+ff_hot. The top bench in tracking at ff_hot (schematic, without the MODE
+change) gave 1.36 LSB off the line with them and 0.42 LSB with the three
+devices back at 0.42 um. They stay at 0.42 um, so the join switch opens
+more slowly again, and on the present layout the array's own bench gives
+2.82, 5.85 and 5.17 LSB at tt, ss_cold and ff_hot (``signoff run
+signoff/array.toml``). A discharge path that is fast in the join and does
+not leak in the replica is the next step. The dnl_carries rows stay open.
 
 34 Faster solver settings moved the weights bench's figures
 ===========================================================
