@@ -126,8 +126,8 @@ hand-drawn subcircuits hold other devices than it draws, or any device
 that it does not draw exactly once.
 
 The drawn array passes KLayout and Magic DRC and matches its schematic in
-Magic and netgen, and LVS catches the planted layout fault (CI run of
-`signoff run signoff/array.toml`). The table below gives its extracted
+Magic and netgen, and LVS catches the planted layout fault (`signoff run
+signoff/array.toml` on the present layout). The table below gives its extracted
 top-plate figures from `make array-report`, which runs `signoff extract`
 and `kavringtune/extraction.py`.
 
