@@ -418,7 +418,8 @@ array the weights bench still gives 50 LSB at tt, 88 LSB at ss_cold and
 14 LSB at ff_hot, with the pairs' zero levels 16 LSB apart at tt, and the
 array's own bench 28 LSB at tt. The cause is not found, so the DAC's
 benches simulate the array's schematic, and the drawn array is judged by
-its own configuration alone.
+its own configuration alone. Failure note 33 gives the cause that was
+found later.
 
 30 Weights decks not settled at the bench tolerance
 ===================================================
