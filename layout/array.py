@@ -1076,7 +1076,7 @@ def build_half(devices, pairs, extra_devices, core, connectors, trim, pair_trim)
                                      spans, row_y0 - JOG_LEVELS[0], forced)
 
     # trim: the lighter top plate's track runs on past its span, between the
-    # VREF guards
+    # VREF guards, and both tracks of the lighter pair run on by the pair trim
     for key, length in trim.items():
         top_a = unit_nets(devices, pairs[key], "a")[0]
         top_b = unit_nets(devices, pairs[key], "b")[0]
@@ -1152,8 +1152,10 @@ def main():
     trim = dict(TRIM_UM)
     pair_trim = PAIR_TRIM_UM
     if args.trim:
-        *values, pair_trim = (float(v) for v in args.trim.split(","))
-        trim = dict(zip("AB", values))
+        values = [float(v) for v in args.trim.split(",")]
+        if len(values) != 3:
+            raise SystemExit(f"array.py: --trim takes A,B,pair, not {args.trim!r}")
+        trim, pair_trim = dict(zip("AB", values[:2])), values[2]
     if args.retrim:
         sys.path.insert(0, str(ROOT))
         from kavringtune.extraction import ExtractionError, pair_loads, report
