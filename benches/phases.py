@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kavringtune import probes, rawfile, waveform  # noqa: E402
-from sequence import Sequence, pwl_text  # noqa: E402
+from seq_controls import Sequence, pwl_text  # noqa: E402
 import weights  # noqa: E402
 
 PAIRS       = ("a", "b")

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from kavringtune import linearity, probes, rawfile, waveform  # noqa: E402
-from sequence import BITS, Sequence, pwl_text  # noqa: E402
+from seq_controls import BITS, Sequence, pwl_text  # noqa: E402
 
 SCHEMATIC = ROOT / "circuits" / "array.spice"
 INSTANCE = "xarr"

@@ -11,7 +11,7 @@ CROSSING_TOP_AT   ?= mode=0,1
 CROSSING_NAMES     = $(shell $(PYTHON) benches/crossings.py names)
 CROSSING_RUNS      = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSING_NAMES),$(CROSSING_DIR)/$(bench).$(crossing).log))
 CROSSING_INPUTS    = $(wildcard circuits/*.spice benches/*.sp benches/*.inc) benches/weights.py \
-                     benches/top_post.py benches/sequence.py $(wildcard kavringtune/*.py)
+                     benches/top_post.py benches/seq_controls.py $(wildcard kavringtune/*.py)
 
 .PHONY: crossings crossings-config crossings-results
 

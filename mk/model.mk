@@ -16,15 +16,15 @@ MODEL_KEY     ?=
 # Model images
 # -----------------------------------------------------------------------------
 
-model: $(MODEL_DIR)/model_tb.vvp $(MODEL_DIR)/seq_tb.vvp
+model: $(MODEL_DIR)/model_tb.vvp $(MODEL_DIR)/seq_model_tb.vvp
 
 $(MODEL_DIR)/model_tb.vvp: benches/model_tb.sv $(MODEL_SOURCES)
 	@mkdir -p $(@D)
 	$(MODEL_IVERILOG) -s model_tb -o $@ benches/model_tb.sv $(MODEL_SOURCES)
 
-$(MODEL_DIR)/seq_tb.vvp: benches/seq_tb.sv $(MODEL_SOURCES)
+$(MODEL_DIR)/seq_model_tb.vvp: benches/seq_model_tb.sv $(MODEL_SOURCES)
 	@mkdir -p $(@D)
-	$(MODEL_IVERILOG) -s seq_tb -o $@ benches/seq_tb.sv $(MODEL_SOURCES)
+	$(MODEL_IVERILOG) -s seq_model_tb -o $@ benches/seq_model_tb.sv $(MODEL_SOURCES)
 
 # -----------------------------------------------------------------------------
 # Sequencer bench around the model
@@ -33,10 +33,10 @@ $(MODEL_DIR)/seq_tb.vvp: benches/seq_tb.sv $(MODEL_SOURCES)
 seqbench: $(MODEL_DIR)/seq/figures.txt
 	cat $<
 
-$(MODEL_DIR)/seq/figures.txt: benches/seq.py benches/seq_tb.sv $(MODEL_SOURCES)
+$(MODEL_DIR)/seq/figures.txt: benches/seq_signoff.py benches/seq_model_tb.sv $(MODEL_SOURCES)
 	@mkdir -p $(@D)
 	rm -f $@
-	$(PYTHON) benches/seq.py --dir $(@D) > $@.part
+	$(PYTHON) benches/seq_signoff.py --dir $(@D) > $@.part
 	awk '$$1 == "failures" && $$2 == "=" && $$3 == "0" { found++ } \
 	     $$1 == "unknown_outputs" && $$2 == "=" && $$3 == "0" { found++ } \
 	     END { exit found != 2 }' $@.part \

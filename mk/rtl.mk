@@ -24,12 +24,12 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer_cosim.sv $(SEQ_RTL)
 # Self-checking RTL bench
 # -----------------------------------------------------------------------------
 
-seqtb: build/rtl/sequencer_tb.vvp
-	vvp -n build/rtl/sequencer_tb.vvp
+seqtb: build/rtl/seq_rtl_tb.vvp
+	vvp -n build/rtl/seq_rtl_tb.vvp
 
-build/rtl/sequencer_tb.vvp: benches/sequencer_tb.sv $(SEQ_RTL)
+build/rtl/seq_rtl_tb.vvp: benches/seq_rtl_tb.sv $(SEQ_RTL)
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG) -s sequencer_tb -o $@ benches/sequencer_tb.sv $(SEQ_RTL)
+	$(SEQ_IVERILOG) -s seq_rtl_tb -o $@ benches/seq_rtl_tb.sv $(SEQ_RTL)
 
 # -----------------------------------------------------------------------------
 # Power estimate

@@ -16,7 +16,7 @@ LSB     = 2 * VREF / 1024
 
 
 model = load_bench("model")
-seq = load_bench("seq")
+seq = load_bench("seq_signoff")
 
 
 def pair(bit_weights, zero=-VREF * 1023 / 1024):

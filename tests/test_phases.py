@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import phases  # noqa: E402
-from sequence import Sequence, pwl_text  # noqa: E402
+from seq_controls import Sequence, pwl_text  # noqa: E402
 from kavringtune import waveform  # noqa: E402
 
 

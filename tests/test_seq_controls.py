@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from sequence import Sequence, pwl_text  # noqa: E402
+from seq_controls import Sequence, pwl_text  # noqa: E402
 
 
 def times_ns(text):

@@ -1,11 +1,11 @@
 // =============================================================================
-// sequencer_tb.sv
+// seq_rtl_tb.sv
 // Self-checking testbench of the conversion sequencer
 // =============================================================================
 
 `timescale 1ns/1ps
 
-module sequencer_tb;
+module seq_rtl_tb;
 
     localparam realtime FAST_HALF_PERIOD = 20.833;   // 24 MHz
     localparam realtime SLOW_HALF_PERIOD = 166.667;  // 3 MHz

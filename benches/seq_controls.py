@@ -1,5 +1,5 @@
 # ==========================================================================
-# sequence.py  sequencer timing for bench-driven controls
+# seq_controls.py  sequencer timing for bench-driven controls
 # ==========================================================================
 
 BITS = 10

@@ -1,11 +1,11 @@
 // =============================================================================
-// seq_tb.sv
+// seq_model_tb.sv
 // Self-checking sequencer bench around the real-number model
 // =============================================================================
 
 `timescale 1ns/1ps
 
-module seq_tb;
+module seq_model_tb;
 
     localparam realtime FAST_HALF_PERIOD = 20.833;   // 24 MHz
     localparam realtime SLOW_HALF_PERIOD = 166.667;  // 3 MHz

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# seq.py  sequencer bench and reset test around the model
+# seq_signoff.py  sequencer bench and reset test around the model
 # ==========================================================================
 
 import argparse
@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[1]
-SOURCES = ("benches/seq_tb.sv", "model/kavringtune_top_model.sv",
+SOURCES = ("benches/seq_model_tb.sv", "model/kavringtune_top_model.sv",
            "model/kavringtune_model.sv", "rtl/sequencer.sv")
 FIGURES = ("checked_levels", "conversions", "failures", "unknown_outputs")
 FIGURE  = re.compile(r"^(\w+) = (\d+)$")
@@ -42,10 +42,10 @@ def read_figures(text):
 def run(run_dir):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    image = run_dir / "seq_tb.vvp"
+    image = run_dir / "seq_model_tb.vvp"
     image.unlink(missing_ok=True)
 
-    command = ["iverilog", "-g2012", "-Wall", "-s", "seq_tb", "-o", str(image)]
+    command = ["iverilog", "-g2012", "-Wall", "-s", "seq_model_tb", "-o", str(image)]
     command += [str(ROOT / source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.exists():
