@@ -16,6 +16,7 @@ include mk/model.mk
 include mk/flow.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/blocks.mk
 
 # --------------------------------------------------------------------------
 # Python packages the project imports
