@@ -17,6 +17,7 @@ include mk/flow.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/blocks.mk
+include mk/datasheet.mk
 
 # --------------------------------------------------------------------------
 # Python packages the project imports

@@ -30,7 +30,7 @@ The second hand-written netlist holds only the own nets of the bootstrap cores (
 
 | File | Written by | Core figures |
 |---|---|---|
-| extracted_boost.spice | hand | pa gate: join 3.5 fF, replica 3.0 fF; nb boot_top: join less replica -0.8 fF; pb x: 2.3 fF in both, coupled to each other |
+| extracted_boost.spice | hand | pa gate: join 3.5 fF, replica 3.0 fF; nb boot_top: join less replica -0.8 fF; pb x: 2.3 fF in both, coupled to each other; na join knee and mid: 2.2 fF, coupled to each other |
 
 The two netlists below hold one small cell, a chain of two branches of two leaves, for the probe-name tests. The flat one names its nets as the sign-off tool names those of an extracted layout that matched the schematic (x1/n becomes x1_n), each net under its highest name.
 
@@ -39,7 +39,6 @@ The two netlists below hold one small cell, a chain of two branches of two leave
 | probe_schematic.spice | hand | hierarchical, with a continuation line |
 | probe_flat.spice | hand | the same cell flat, with parasitic capacitors |
 
-| extracted_boost.spice | hand | pa gate: join 3.5 fF, replica 3.0 fF; nb boot_top: join less replica -0.8 fF; pb x: 2.3 fF in both, coupled to each other; na join knee and mid: 2.2 fF, coupled to each other |
 
 The last netlist is a cut-down hierarchy in the form of the schematic (array, pair, join bootstrap and core), against which the flat extractions above are named. An inner net keeps its dotted path in the hierarchy and becomes one underscored name in a flat extraction.
 
@@ -54,3 +53,12 @@ The folder `crossings` holds one run of the loop bench at a crossing corner, wri
 | crossings/crossings.toml | hand | phase_margin (at least 60 deg), cmfb_stability (at least 45 deg), noise (at most 500 uV) |
 | crossings/loop.ss_hot.log | hand | phase_margin met, cmfb_stability missed at mode 0 (40.5 deg), exit 1 |
 | crossings/loop.ss_hot/spec/values.csv | hand | both rows at mode 0 and mode 1 |
+
+The folder `datasheet` holds a small configuration and one run of it, written by hand in the form that `signoff run` leaves in `build/signoff/NAME/`: `spec/values.csv`, `spec/table.md`, `report.json` and one bench's run logs. Its figures are chosen so that every line of the datasheet tables has a known answer.
+
+| File | Written by | Figures |
+|---|---|---|
+| datasheet/signoff/demo.limits.toml, demo.toml | hand | offset (at most 1 mV, both modes), margin (at least 60 deg), carry (at most 0.5 LSB, 3 seeds), slack (at least 0 ns, tt) |
+| datasheet/run/demo/spec/values.csv | hand | offset in mode 0: -0.31 (ss_cold), 0.52 (tt), 2.15 (ff_hot) mV; carry seeds 0.47, 4.62, 0.95 LSB |
+| datasheet/run/demo/spec/table.md | hand | the same rows as signoff judges them |
+| datasheet/run/demo/spec/loop/*/run.log | hand | ugf_mhz 18.1 (tt), 12.5 (ss_cold), 20.4 (ff_hot, printed twice) |
