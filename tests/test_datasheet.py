@@ -6,12 +6,15 @@ import shutil
 import subprocess
 
 import pytest
+from conftest import load_bench
 
 from kavringtune import datasheet
 from kavringtune.datasheet import DatasheetError, Entry
 
 CONFIG = "signoff/demo.toml"
 FIGURES = (datasheet.BenchFigure("loop", "ugf_mhz", "MHz", "Unity-gain frequency"),)
+plot = load_bench("plot_datasheet")
+
 README = f"# Demo\n\nBefore.\n\n{datasheet.README_BEGIN}\nold table\n{datasheet.README_END}\n\nAfter.\n"
 
 
@@ -237,3 +240,10 @@ def test_unknown_commit_fails(case, tmp_path, commit):
 def test_commit_is_never_guessed_outside_a_clone(case):
     with pytest.raises(DatasheetError, match="give --commit"):
         datasheet.clone_commit(case / "run", None)
+
+
+def test_curves_take_the_worst_seed_of_a_row(case):
+    lines = run_lines(case)
+    assert plot.worst_sample(lines, "carry") == (2, 4.62)
+    with pytest.raises(plot.PlotError, match="no mismatch seeds"):
+        plot.worst_sample(lines, "margin")
