@@ -43,6 +43,9 @@ BENCH_SOURCES = {
 
 MODE_NAMES = {"0": "acquisition", "1": "tracking"}
 
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), [^:]*: (.*)$")
+OUTSIDE = re.compile(r"; (\d+) values from \S+ to \S+, (\d+) outside$")
+
 LOG_NAMES = ("command.log", "run.log", "post.log")
 LOG_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -272,6 +275,7 @@ def read_table(path):
 
 
 def read_report(path):
+    """Verdict, signoff's version and the text of every row's item."""
     path = Path(path)
     try:
         report = json.loads(path.read_text())
@@ -279,7 +283,25 @@ def read_report(path):
         raise DatasheetError(f"cannot read {path}: {error}") from error
     if not isinstance(report, dict) or not isinstance(report.get("verdict"), str):
         raise DatasheetError(f"{path} holds no verdict")
-    return report
+    try:
+        spec = report["checks"]["spec"]
+        items = {item["name"]: item["text"] for item in spec["items"]}
+        notes = list(spec.get("notes", []))
+    except (KeyError, TypeError):
+        raise DatasheetError(f"{path} holds no spec items") from None
+
+    # stretch rows gate nothing, so signoff gives them as notes
+    for note in notes:
+        match = STRETCH_NOTE.match(note) if isinstance(note, str) else None
+        if match:
+            items[match[1]] = match[2]
+    return report["verdict"], str(report.get("version", "")), items
+
+
+def outside_count(text):
+    """Values outside the limit and values in all, as signoff counts them, or None."""
+    match = OUTSIDE.search(text)
+    return (int(match[2]), int(match[1])) if match else None
 
 
 def log_figures(folder):
@@ -355,13 +377,19 @@ def close(a, b, digits=TABLE_DIGITS):
     return math.isclose(a, b, rel_tol=10.0 ** (1 - digits), abs_tol=10.0 ** -digits)
 
 
-def row_lines(row, entries, table):
+def row_lines(row, entries, table, items):
     """One line per condition set of a row, checked against table.md."""
     if not entries:
         raise DatasheetError(f"row {row.name} of {row.config} is missing from values.csv")
     if row.about not in table:
         raise DatasheetError(f"row {row.name} of {row.config} is missing from table.md")
+    if row.name not in items:
+        raise DatasheetError(f"row {row.name} of {row.config} is missing from report.json")
     judged = table[row.about]
+    status = judged["status"]
+    outside = outside_count(items[row.name])
+    if outside:
+        status += f", {outside[0]} of {outside[1]} outside"
     for entry in entries:
         if row.unit and entry.unit != row.unit:
             raise DatasheetError(f"row {row.name}: values.csv gives {entry.unit!r}, "
@@ -385,11 +413,11 @@ def row_lines(row, entries, table):
                           minimum=min(group_values), typical=typical_value(row, group),
                           maximum=max(group_values),
                           worst=worst_entry(group, row.minimum, row.maximum),
-                          status=judged["status"]))
+                          status=status))
     return lines
 
 
-def config_lines(rows, entries, table):
+def config_lines(rows, entries, table, items):
     """Lines of every row, refusing figures that no row defines."""
     names = {row.name for row in rows}
     strays = sorted({entry.row for entry in entries} - names)
@@ -397,7 +425,7 @@ def config_lines(rows, entries, table):
         raise DatasheetError(f"values.csv holds rows that the configuration does not: {', '.join(strays)}")
     lines = []
     for row in rows:
-        lines += row_lines(row, [entry for entry in entries if entry.row == row.name], table)
+        lines += row_lines(row, [entry for entry in entries if entry.row == row.name], table, items)
     return lines
 
 
@@ -509,10 +537,10 @@ def read_run(run_dir, config, root=ROOT):
     values = spec_dir / "values.csv"
     entries = read_values(values)
     table = read_table(spec_dir / "table.md")
-    report = read_report(Path(run_dir) / name / "report.json")
+    verdict, version, items = read_report(Path(run_dir) / name / "report.json")
     finished = datetime.datetime.fromtimestamp(values.stat().st_mtime, datetime.timezone.utc)
-    return Run(name=name, verdict=report["verdict"], version=str(report.get("version", "")),
-               finished=finished, lines=config_lines(rows, entries, table))
+    return Run(name=name, verdict=verdict, version=version, finished=finished,
+               lines=config_lines(rows, entries, table, items))
 
 
 def bench_lines(run_dir, config, root=ROOT, figures=None):
@@ -585,7 +613,8 @@ def identity_sentences(commit, runs):
 
 TYPICAL_SENTENCE = ("Min and Max are taken over every corner and seed of a line. Typ is its tt "
                     "entry, or for rows over mismatch seeds, which all run at tt, the median of "
-                    "the seeds. Status is signoff's verdict on the whole row.")
+                    "the seeds. Status is signoff's verdict on the whole row, with its count of "
+                    "values outside the limit.")
 
 RST_WIDTHS = "14 24 16 11 8 8 8 6 14 14 15"
 RST_HEADER = ("Row", "Parameter", "Conditions", "Limit", "Min", "Typ", "Max", "Unit",

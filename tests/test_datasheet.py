@@ -58,7 +58,7 @@ def test_corner_line_takes_min_max_and_the_tt_entry(case):
     assert offset.worst.where == "ff_hot mode=0"
     tracking = line_of(lines, "offset", (("mode", "1"),))
     assert (tracking.minimum, tracking.typical, tracking.maximum) == (0.38, 0.4, 0.45)
-    assert offset.status == "missed on the schematic"
+    assert offset.status == "missed on the schematic, 1 of 6 outside"
 
 
 def test_min_limited_row_and_seed_median(case):
@@ -172,7 +172,11 @@ def test_garbled_or_missing_table_line_fails(case, old, new):
 
 
 def test_missing_run_file_fails(case):
-    (case / "run/demo/report.json").unlink()
+    report = case / "run/demo/report.json"
+    report.write_text(report.read_text().replace('"name": "slack"', '"name": "other"'))
+    with pytest.raises(DatasheetError, match="slack .* missing from report.json"):
+        run_lines(case)
+    report.unlink()
     with pytest.raises(DatasheetError, match="report.json"):
         run_lines(case)
 
@@ -218,7 +222,8 @@ def test_generated_files_name_their_command_and_commit(case, tmp_path):
     assert "old table" not in text and text.startswith("# Demo") and text.endswith("After.\n")
     assert "| offset | `loop.offset_mv` | mode 0 (acquisition) at tt, ss_cold, ff_hot | at most 1 " \
            "| -0.31 | 0.52 | 2.15 | mV |" in block
-    assert "| carry | `weights.dnl_lsb` | 3 seeds at tt | at most 0.5 | 0.47 | 0.95 | 4.62 |" in block
+    assert "| carry | `weights.dnl_lsb` | 3 seeds at tt | at most 0.5 | 0.47 | 0.95 | 4.62 | LSB | " \
+           "schematic | missed on the schematic, 3 of 3 outside |" in block
 
 
 def test_readme_without_its_markers_is_left_alone(case, tmp_path):
@@ -247,3 +252,13 @@ def test_curves_take_the_worst_seed_of_a_row(case):
     assert plot.worst_sample(lines, "carry") == (2, 4.62)
     with pytest.raises(plot.PlotError, match="no mismatch seeds"):
         plot.worst_sample(lines, "margin")
+
+
+def test_stretch_rows_are_read_from_the_notes(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"verdict": "PASS", "checks": {"spec": {"items": [], "notes": ['
+                      '"stretch row sfdr, met on the schematic: 66.4 dB (at least 64) at tt sample 14; '
+                      '20 values from 66.4 to 76.1, 2 outside"]}}}')
+    verdict, _, items = datasheet.read_report(report)
+    assert verdict == "PASS"
+    assert datasheet.outside_count(items["sfdr"]) == (2, 20)
