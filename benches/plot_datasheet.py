@@ -206,13 +206,16 @@ def plot_settling(spec_dir, commit, path):
         after = (time >= run["end_output"]) & (time <= run["end_hold"] - top_post.READ_BEFORE)
         offsets = (out[after] - held) / lsb
         glitch = float(offsets[np.argmax(np.abs(offsets))])
+        mean = float(np.trapezoid(offsets, time[after]) / (time[after][-1] - time[after][0]))
         print(f"glitch_mode{mode}_lsb = {glitch:.2f}")
+        print(f"hold_mean_mode{mode}_lsb = {mean:.2f}")
 
         level, residue = axes[0][column], axes[1][column]
         level.plot(since, out[window], linewidth=0.8)
         residue.plot(since, np.clip((out[window] - held) / lsb, -RESIDUE_CLIP_LSB, RESIDUE_CLIP_LSB),
                      linewidth=0.8)
-        residue.text(0.98, 0.88, f"clipped at {RESIDUE_CLIP_LSB} LSB, deepest {glitch:.1f} LSB",
+        residue.text(0.98, 0.72, f"deepest {glitch:.1f} LSB (clipped at {RESIDUE_CLIP_LSB})\n"
+                     f"mean over the hold {mean:+.1f} LSB",
                      transform=residue.transAxes, ha="right", fontsize=7)
         residue.axhspan(-0.5, 0.5, color="green", alpha=0.15, linewidth=0)
         for axis in (level, residue):

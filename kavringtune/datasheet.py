@@ -60,6 +60,7 @@ class BenchFigure:
 
 # Figures that the benches print beside the judged ones
 BENCH_FIGURES = (
+    BenchFigure("top",   "lsb_mv",           "mV",  "LSB of the run codes' endpoint line (ideal 1.172 mV)"),
     BenchFigure("loop",  "dm_ugf_mhz",       "MHz", "Crossover of the charge-transfer loop gain"),
     BenchFigure("loop",  "dm_dc_gain_db",    "dB",  "Charge-transfer loop gain at 1 kHz"),
     BenchFigure("loop",  "cm_ugf_mhz",       "MHz", "Crossover of the common-mode loop gain"),
@@ -665,7 +666,7 @@ def rst_text(commit, runs, corners, extra):
     number_in_section += 1
     out += title(f"{SECTION}.{number_in_section} Bench figures beside the rows")
     out += ["The figures below are printed by the same runs but judged by no row. The noise "
-            "row is the root sum of the two noise parts.", ""]
+            "row is the root sum of squares of the two noise parts.", ""]
     rows = []
     for item in extra:
         figure = item["figure"]
