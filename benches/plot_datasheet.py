@@ -60,6 +60,15 @@ def worst_sample(lines, name):
 
 
 
+def row_source(lines, name):
+    """Source of a row's figures as the datasheet names it."""
+    found = [line for line in lines if line.row.name == name]
+    if not found:
+        raise PlotError(f"no row {name} in the run")
+    netlists = list(dict.fromkeys(entry.netlist for line in found for entry in line.entries))
+    return datasheet.source(found[0].row, netlists)
+
+
 def model_levels(folder, name, codes):
     path = folder / f"{name}_levels.txt"
     try:
@@ -113,7 +122,7 @@ def plot_linearity(spec_dir, lines, commit, path):
         inl_axis.plot(codes, inl["per_pair"][pair], linewidth=0.8, label=f"pair {pair.upper()}")
     for limit in (-1, 1):
         inl_axis.axhline(limit, color="red", linewidth=0.6, linestyle=":")
-    transfer.set_ylabel("level (mV)")
+    transfer.set_ylabel("pair level (mV)")
     dnl.set_ylabel("DNL (LSB)")
     inl_axis.set_ylabel("INL (LSB)")
     inl_axis.set_xlabel("code")
@@ -122,7 +131,7 @@ def plot_linearity(spec_dir, lines, commit, path):
     inl_axis.legend(loc="lower right", fontsize=7)
     for axis in (transfer, dnl, inl_axis):
         axis.grid(True, linewidth=0.3)
-    stamp(figure, commit, f"model, seed {sample} (worst INL), weights from the schematic")
+    stamp(figure, commit, f"{row_source(lines, 'inl')}, seed {sample} (worst INL)")
     return save(figure, path)
 
 
@@ -155,7 +164,7 @@ def plot_spectrum(spec_dir, lines, commit, path):
     axis.set_xlabel(f"bin ({model.SINE_POINTS} points, tone in bin {model.SINE_CYCLES})")
     axis.set_ylabel("dB below the tone")
     axis.grid(True, linewidth=0.3)
-    stamp(figure, commit, f"model, seed {sample} (worst SFDR), weights from the schematic")
+    stamp(figure, commit, f"{row_source(lines, 'sfdr')}, seed {sample} (worst SFDR)")
     return save(figure, path)
 
 
@@ -172,7 +181,7 @@ def step_run(raw, mode):
     raise PlotError(f"no step from code {STEP_CODES[0]} to {STEP_CODES[1]} in mode {mode}")
 
 
-def plot_settling(spec_dir, commit, path):
+def plot_settling(spec_dir, lines, commit, path):
     figure, axes = plt.subplots(2, 2, figsize=(7.2, 4.6))
     for column, mode in enumerate(MODES):
         folder = spec_dir / "top" / f"tt_mode_{mode}"
@@ -228,7 +237,7 @@ def plot_settling(spec_dir, commit, path):
         residue.set_xlabel(f"time from the output phase's start ({unit})")
         residue.annotate(f"{error:+.3f} LSB", (read_at, 0), xytext=(-60, 25), textcoords="offset points",
                          fontsize=7, arrowprops=dict(arrowstyle="->", linewidth=0.6))
-    stamp(figure, commit, "top bench, schematic, tt")
+    stamp(figure, commit, f"top bench, {row_source(lines, 'settling')}, tt")
     return save(figure, path)
 
 
@@ -236,7 +245,7 @@ def plot_settling(spec_dir, commit, path):
 # Power by source
 # --------------------------------------------------------------------------
 
-def plot_power(spec_dir, commit, path):
+def plot_power(spec_dir, lines, commit, path):
     figure, axes = plt.subplots(1, 2, figsize=(7.2, 2.8))
     for axis, mode in zip(axes, MODES):
         folder = spec_dir / "power" / f"tt_mode_{mode}"
@@ -258,7 +267,7 @@ def plot_power(spec_dir, commit, path):
         axis.set_xlabel("power (uW)")
         axis.set_title(f"mode {mode}, {MODE_NAMES[mode]}: {printed['total_uw']:.1f} uW", fontsize=9)
         axis.grid(True, axis="x", linewidth=0.3)
-    stamp(figure, commit, "power bench, schematic and OpenSTA, tt")
+    stamp(figure, commit, f"power bench, {row_source(lines, 'power_acquisition')} and OpenSTA, tt")
     return save(figure, path)
 
 
@@ -282,8 +291,8 @@ def main(argv=None):
         written = [
             plot_linearity(spec_dir, run.lines, commit, doc / "linearity_worst_seed.png"),
             plot_spectrum(spec_dir, run.lines, commit, doc / "sfdr_spectrum.png"),
-            plot_settling(spec_dir, commit, doc / "settling_modes.png"),
-            plot_power(spec_dir, commit, doc / "power_sources.png"),
+            plot_settling(spec_dir, run.lines, commit, doc / "settling_modes.png"),
+            plot_power(spec_dir, run.lines, commit, doc / "power_sources.png"),
         ]
     except (PlotError, datasheet.DatasheetError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
