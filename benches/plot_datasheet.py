@@ -58,8 +58,6 @@ def worst_sample(lines, name):
     return entry.sample, entry.value
 
 
-
-
 def row_source(lines, name):
     """Source of a row's figures as the datasheet names it."""
     found = [line for line in lines if line.row.name == name]
@@ -198,7 +196,7 @@ def plot_settling(spec_dir, lines, commit, path):
         out = raw["v(voutp)"] - raw["v(voutn)"]
         lsb = printed["lsb_mv"] * 1e-3
         error = settling.settle_error_lsb(time, out, run["end_output"], run["end_hold"], lsb)
-        if abs(error - printed["settle_code1023_lsb"]) > SETTLE_TOLERANCE_LSB + 5e-5:
+        if abs(error - printed["settle_code1023_lsb"]) > SETTLE_TOLERANCE_LSB:
             raise PlotError(f"settling of code 1023 in mode {mode} is {error:.4f} LSB here, "
                             f"{printed['settle_code1023_lsb']} LSB in {folder / 'post.log'}")
 
@@ -294,7 +292,7 @@ def main(argv=None):
             plot_settling(spec_dir, run.lines, commit, doc / "settling_modes.png"),
             plot_power(spec_dir, run.lines, commit, doc / "power_sources.png"),
         ]
-    except (PlotError, datasheet.DatasheetError) as error:
+    except (PlotError, datasheet.DatasheetError, model.BenchError, rawfile.RawFileError, ValueError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
     for path in written:
