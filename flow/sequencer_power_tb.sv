@@ -1,6 +1,6 @@
 // =============================================================================
 // sequencer_power_tb.sv
-// Gate-level activity run of the synthesised sequencer
+// Gate-level activity run of the synthesised or routed sequencer
 // =============================================================================
 
 `timescale 1ns/1ps
@@ -116,7 +116,7 @@ module sequencer_power_tb;
         $dumpflush;
 
         if (errors != 0 || conversions != WARMUP_CONVERSIONS + WINDOW_CONVERSIONS)
-            $fatal(1, "synthesised sequencer failed %0d checks in %0d conversions",
+            $fatal(1, "gate-level sequencer failed %0d checks in %0d conversions",
                    errors, conversions);
         $finish;
     end
