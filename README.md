@@ -68,6 +68,14 @@ weights from the array-only deck at reltol 3e-5 give an INL of 0.48 LSB,
 so part of that figure may be the full deck's numerical error (failure
 note 34).
 
+The planted fault `tests/faults/array_cb_single_plate.patch` draws each
+Cb as one 20 x 20 um MIM in place of four 10 x 10 um sub-units. The kit
+adds 0.15 um to the width and the length of every MIM, so that Cb holds
+about 812 fF against Ca's 824 fF, and the nominal seed's INL rises from
+0.25 LSB to 3.93 LSB
+(`signoff sim signoff/kavringtune.toml model --corner tt --samples 0` on
+a patched and an unpatched copy, model with schematic weights).
+
 The sequencer's own rows run once.
 
 | Row | Limit | Figure | Status |
@@ -208,8 +216,10 @@ followed by `signoff run signoff/kavringtune.toml`. `make layout` draws
 the array into `build/layout/array.gds`, and `make array-report` extracts
 it and prints its top-plate figures. `make seqbench`
 runs the sequencer bench around the model and `make flow` the OpenROAD
-flow of the sequencer. `make crossings` runs the shortest benches once at
-the five crossing corners of the design review (about 70 minutes, outside
+flow of the sequencer. `make seqpower` writes the sequencer's power
+estimate from the routed netlist, and `make seqpower-synth` the same
+estimate from the synthesised netlist. `make crossings` runs the shortest
+benches once at the five crossing corners of the design review (about 70 minutes, outside
 CI) and writes its results into `build/crossings/`.
 
 ## 3 Project layout
