@@ -102,7 +102,8 @@ unless the row says otherwise.
      - The sequencer's power was low by half.
      - minor
      - Shift register clocked only in cycles 0 to 10 through a clock gate.
-     - power bench with the OpenSTA estimate.
+     - power bench with the OpenSTA estimate of the routed netlist and
+       its parasitics.
    * - R9
      - The settling reference was ambiguous.
      - minor

@@ -47,8 +47,8 @@ it are judged with the others.
 | cmfb_stability (loop.cm_pm_deg) | 45 deg | 65.5 / 76.3 | 62.2 / 71.4 | 70.6 / 79.8 | met |
 | noise at 85 C (noise.vn_uvrms, estimate) | 500 uV | 153 / 321 | 154 / 321 | 152 / 317 | met |
 | model_agreement (agree.err_lsb) | 0.5 LSB | 0.52 / 0.51 | 0.64 / 0.48 | 0.61 / 0.71 | missed at five points |
-| power_acquisition (power.total_uw) | 180 uW | 121.2 | | | met |
-| power_tracking (power.total_uw) | 30 uW (stretch 20) | 16.2 | | | met, stretch too |
+| power_acquisition (power.total_uw) | 180 uW | 171.5 | | | met (power bench run below) |
+| power_tracking (power.total_uw) | 30 uW (stretch 20) | 22.5 | | | met, stretch missed (power bench run below) |
 
 The mismatch rows run 20 fixed seeds at tt. The weights bench simulates
 the array with clkgen, and the model bench takes each seed's weights from
@@ -88,11 +88,34 @@ The sequencer's own rows run once.
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It adds the `.noise` output of the charge-transfer loop to the
-sampled kT/C of the array taken as 2kT/C. The power counts every source
-that feeds the IP and the sequencer's OpenSTA estimate (24.6 uW in
-acquisition and 3.1 uW in tracking). It rose from 113.5 uW to 121.2 uW
-with clkgen's four-fold phase-line drivers and the bootstrap's wider
-gates. The routed sequencer's clock-to-output delay lies between 0.77 ns
+sampled kT/C of the array taken as 2kT/C.
+
+The power counts every source that feeds the IP and the sequencer's
+OpenSTA estimate. That estimate is taken from the routed netlist with its
+OpenRCX parasitics (`6_final.v` and `6_final.spef` of the flow), at the
+activity of a gate-level run of the same netlist over eight conversions in
+each mode. The table below compares it with the estimate of the
+synthesised netlist, which has no wires, at the same stimulus (`make
+seqpower` and `make seqpower-synth`, tt Liberty).
+
+| Sequencer netlist | Acquisition (uW) | Tracking (uW) |
+|---|---|---|
+| synthesised | 24.6 | 3.1 |
+| routed, with parasitics | 75.0 | 9.4 |
+
+The routed figure is three times the synthesised one because clock tree
+synthesis put eleven clkbuf_16 buffers on the clock, two of them delay
+buffers that match the free-running registers' clock latency to the gated
+shift clock. In acquisition the clock tree draws 50.2 uW of the 75.0 uW,
+against 1.6 uW for the clock gate alone in the synthesised netlist. With
+the routed estimate the power bench at tt gives 171.5 uW in acquisition
+and 22.5 uW in tracking (`signoff sim signoff/kavringtune.toml power
+--corner tt`, schematic), which misses the tracking stretch of 20 uW. The
+CI run, with the synthesised estimate, gave 121.2 uW and 16.2 uW. That
+figure had risen from 113.5 uW to 121.2 uW with clkgen's four-fold
+phase-line drivers and the bootstrap's wider gates.
+
+The routed sequencer's clock-to-output delay lies between 0.77 ns
 and 2.92 ns, and the top bench runs the sequencer at the slowest at tt and
 ss_cold and at the fastest at ff_hot. `signoff/pending` lists every row
 not yet met, with its figure and reason, and the parts not built yet.
