@@ -165,12 +165,12 @@ module seq_rtl_tb;
         if (rst_n === 1'b1) begin
             checked_cycles = checked_cycles + 1;
             if (gated_pulses != (cycle <= 10 ? 1 : 0))
-                fail("shift clock pulse", gated_pulses != 0, cycle <= 10);
+                fail("gated clock pulse", gated_pulses != 0, cycle <= 10);
         end
         gated_pulses = 0;
     end
 
-    always @(posedge dut.shift_clock)
+    always @(posedge dut.gated_clock)
         gated_pulses = gated_pulses + 1;
 
     // Registered outputs move only on a rising edge of clk

@@ -6,7 +6,7 @@
 PYTHON         ?= python3
 FLOW_FIGURES    = build/flow/flow_figures.txt
 FLOW_RESULTS    = build/flow/orfs/results/sky130hd/sequencer/base
-FLOW_SOURCES    = $(SEQ_RTL) flow/orfs/config.mk flow/orfs/constraint.sdc
+FLOW_SOURCES    = $(SEQ_RTL) flow/orfs/config.mk flow/orfs/constraint.sdc flow/orfs/cts_post.tcl
 ROUTED_NETLIST  = $(FLOW_RESULTS)/6_final.v
 ROUTED_SPEF     = $(FLOW_RESULTS)/6_final.spef
 SYNTH_NETLIST   = build/flow/sequencer_synth.v

@@ -21,7 +21,7 @@ module sequencer (
 
     localparam logic [4:0] LAST_CYCLE  = 5'd23;
     localparam logic [4:0] LAST_BIT    = 5'd9;
-    localparam logic [4:0] SHIFT_END   = 5'd10;
+    localparam logic [4:0] LAST_GATED  = 5'd10;
     localparam logic [4:0] XFER_CYCLE  = 5'd18;
 
     logic [4:0] count;
@@ -31,68 +31,82 @@ module sequencer (
     logic       pair_next;
     logic       converting;
     logic [8:0] shift;
-    logic       shift_enable;
-    logic       shift_clock;
+    logic       gate_enable;
+    logic       gated_clock;
     logic       mode_meta;
     logic       mode_sync;
     logic       cut;
 
     // -------------------------------------------------------------------------
-    // Cycle counter and pair select
+    // Cycle counter
     // -------------------------------------------------------------------------
 
-    // pair is the converting pair of the current conversion (0 = A, 1 = B)
     assign start      = (count == LAST_CYCLE);
     assign count_next = start ? 5'd0 : count + 5'd1;
-    assign pair_next  = start ? ~pair : pair;
-    assign converting = (count_next <= LAST_BIT);
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             count <= LAST_CYCLE;
-            pair  <= 1'b0;
-        end else begin
+        else
             count <= count_next;
-            pair  <= pair_next;
-        end
     end
 
     // -------------------------------------------------------------------------
-    // Phase requests
+    // Gated clock
     // -------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The gated clock pulses in cycles 0 to 10 only. Every register that
+    // holds its value from the edge into cycle 11 to the edge into cycle 23
+    // runs on it to save clock power, and the counter, the MODE synchroniser
+    // and xfer stay on clk.
+    assign gate_enable = (count_next <= LAST_GATED);
+
+    sequencer_clock_gate clock_gate (
+        .clk       (clk),
+        .enable    (gate_enable),
+        .gated_clk (gated_clock)
+    );
+
+    // -------------------------------------------------------------------------
+    // Pair select and phase requests
+    // -------------------------------------------------------------------------
+
+    // pair is the converting pair of the current conversion (0 = A, 1 = B).
+    // It changes at the cycle 0 edge, sync and rstacc are high in cycle 0
+    // alone, and conv_a and conv_b are low from cycle 10 on.
+    assign pair_next  = start ? ~pair : pair;
+    assign converting = (count_next <= LAST_BIT);
+
+    always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
+            pair   <= 1'b0;
             sync   <= 1'b0;
             rstacc <= 1'b0;
             conv_a <= 1'b0;
             conv_b <= 1'b0;
-            xfer   <= 1'b0;
         end else begin
+            pair   <= pair_next;
             sync   <= start;
             rstacc <= start;
             conv_a <= converting & ~pair_next;
             conv_b <= converting & pair_next;
-            if (count_next == XFER_CYCLE)
-                xfer <= pair;
         end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            xfer <= 1'b0;
+        else if (count_next == XFER_CYCLE)
+            xfer <= pair;
     end
 
     // -------------------------------------------------------------------------
     // Data shift register
     // -------------------------------------------------------------------------
 
-    // The gated clock pulses in cycles 0 to 10 only. Bit 0 goes straight from
-    // din to data_bit at the cycle 0 edge, and the edge into cycle 10 clears it.
-    assign shift_enable = (count_next <= SHIFT_END);
-
-    sequencer_clock_gate shift_gate (
-        .clk       (clk),
-        .enable    (shift_enable),
-        .gated_clk (shift_clock)
-    );
-
-    always_ff @(posedge shift_clock or negedge rst_n) begin
+    // Bit 0 goes straight from din to data_bit at the cycle 0 edge, and the
+    // edge into cycle 10 clears it.
+    always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
             data_bit <= 1'b0;
             shift    <= '0;
@@ -110,18 +124,23 @@ module sequencer (
     // -------------------------------------------------------------------------
 
     // The cut waits for cycle 0 of a synchronised MODE, but a falling MODE
-    // restores the bias at once through the raw pin.
+    // restores the bias at once through the raw pin. cut changes only at the
+    // cycle 0 edge, so it runs on the gated clock.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mode_meta <= 1'b0;
             mode_sync <= 1'b0;
-            cut       <= 1'b0;
         end else begin
             mode_meta <= mode;
             mode_sync <= mode_meta;
-            if (start)
-                cut <= mode_sync;
         end
+    end
+
+    always_ff @(posedge gated_clock or negedge rst_n) begin
+        if (!rst_n)
+            cut <= 1'b0;
+        else if (start)
+            cut <= mode_sync;
     end
 
     assign lowbias = cut & mode;
@@ -139,7 +158,8 @@ module sequencer_clock_gate (
 );
 
 `ifdef SKY130_FD_SC_HD
-    sky130_fd_sc_hd__dlclkp_1 gate (
+    // The fourfold gate drives its fifteen registers without a clock tree.
+    sky130_fd_sc_hd__dlclkp_4 gate (
         .CLK  (clk),
         .GATE (enable),
         .GCLK (gated_clk)

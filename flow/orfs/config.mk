@@ -53,6 +53,21 @@ export CORE_AREA          = 5 5 65 65
 export HOLD_SLACK_MARGIN  = 0.1
 
 # -----------------------------------------------------------------------------
+# Clock tree
+# -----------------------------------------------------------------------------
+
+# CLK has nine sinks (eight registers and the clock gate) and the gated clock
+# fifteen, which the gate drives itself. CTS builds the CLK tree alone, from
+# clkbuf_2, without the delay buffers that would match the free-running
+# registers' latency to the gated clock. The hook then removes the tree's
+# branch buffers and repairs hold on the single root buffer that is left.
+export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -clk_nets clk \
+                                -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list sky130_fd_sc_hd__clkbuf_2 \
+                                -no_insertion_delay -dont_use_dummy_load
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(SEQUENCER_FLOW)/cts_post.tcl
+
+# -----------------------------------------------------------------------------
 # Run
 # -----------------------------------------------------------------------------
 
