@@ -70,7 +70,8 @@ The blocks are listed in the table below.
      - four-fold drivers on the array's phase lines
    * - sequencer
      - 0 to 23 cycle counter, DIN latch and LSB-first shift, pair toggle,
-       phase requests, MODE synchroniser, clock gate of the shift flops
+       phase requests, MODE synchroniser, clock gate of the flops that
+       idle in cycles 11 to 23
      - sky130_fd_sc_hd, routed by the OpenROAD flow
 
 2 Pins

@@ -101,9 +101,20 @@ unless the row says otherwise.
    * - R8
      - The sequencer's power was low by half.
      - minor
-     - Shift register clocked only in cycles 0 to 10 through a clock gate.
+     - Every register that holds its value through cycles 11 to 23 (the
+       shift register, pair, sync, rstacc, conv_a, conv_b and cut) is
+       clocked in cycles 0 to 10 only, through a dlclkp_4 clock gate that
+       drives them without a tree. CLK is distributed by one clkbuf_2,
+       without the delay buffers that would balance it against the gated
+       clock.
      - power bench with the OpenSTA estimate of the routed netlist and
-       its parasitics.
+       its parasitics. That estimate (``make seqpower``, commit 52176ce) is
+       27.70 uW in acquisition and 3.46 uW in tracking, against 74.98 uW
+       and 9.37 uW with the stock tree of eleven clkbuf_16 buffers
+       (commit 280a8a7). Flow bench of commit 52176ce (``signoff sim
+       signoff/kavringtune.toml flow``): no violations, 13.25 ns of setup
+       and 0.14 ns of hold slack. The power bench has not been run with
+       the new estimate.
    * - R9
      - The settling reference was ambiguous.
      - minor

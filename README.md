@@ -100,25 +100,56 @@ seqpower` and `make seqpower-synth`, tt Liberty).
 
 | Sequencer netlist | Acquisition (uW) | Tracking (uW) |
 |---|---|---|
-| synthesised | 24.6 | 3.1 |
-| routed, with parasitics | 75.0 | 9.4 |
+| synthesised | 23.2 | 2.9 |
+| routed, with parasitics | 27.7 | 3.5 |
 
-The routed figure is three times the synthesised one because clock tree
-synthesis put eleven clkbuf_16 buffers on the clock, two of them delay
-buffers that match the free-running registers' clock latency to the gated
-shift clock. In acquisition the clock tree draws 50.2 uW of the 75.0 uW,
-against 1.6 uW for the clock gate alone in the synthesised netlist. With
-the routed estimate the power bench at tt gives 171.5 uW in acquisition
-and 22.5 uW in tracking (`signoff sim signoff/kavringtune.toml power
---corner tt`, schematic), which misses the tracking stretch of 20 uW. The
-CI run, with the synthesised estimate, gave 121.2 uW and 16.2 uW. That
+CLK is distributed by one clkbuf_2, which drives the eight free-running
+registers (the counter, the MODE synchroniser and xfer) and the clock gate.
+The gate is a dlclkp_4 and drives the fifteen registers that hold their
+values through cycles 11 to 23 (the shift register, pair, sync, rstacc,
+conv_a, conv_b and cut) without a tree. The flow builds the CLK tree alone
+and without latency balancing, and a hook after clock tree synthesis
+removes its branch buffers before hold is repaired (`flow/orfs/config.mk`,
+`flow/orfs/cts_post.tcl`). The stock clock tree synthesis had put eleven
+clkbuf_16 buffers on the clock, two of them delay buffers that matched the
+free-running registers' latency to the gated clock, and in acquisition that
+tree drew 50.2 uW of the 75.0 uW. The clock now draws 5.8 uW in
+acquisition, 2.9 uW in the root buffer and 2.9 uW in the gate.
+
+The table below compares the stock tree (commit 280a8a7), the new flow
+settings with that commit's RTL, and the new RTL (commit 52176ce). Each
+column comes from `make flow`, `make seqpower` and `make seqpower-synth`,
+and the last column's flow figures are also those of `signoff sim
+signoff/kavringtune.toml flow`. Slack and clock-to-output delay are given
+at the slow and the fast corner, and power at tt.
+
+| Figure | Stock tree | New flow settings | New flow and RTL |
+|---|---|---|---|
+| registers on the gated clock | 10 | 10 | 15 |
+| clock buffers | 11 clkbuf_16, 1 clkbuf_1 dummy load | 1 clkbuf_2 | 1 clkbuf_2 |
+| clock gate | dlclkp_1 | dlclkp_1 | dlclkp_4 |
+| hold buffers | 13 | 18 | 14 |
+| setup slack, slow / fast (ns) | 13.23 / 14.86 | 13.24 / 14.86 | 13.25 / 14.87 |
+| hold slack, slow / fast (ns) | 0.34 / 0.16 | 0.23 / 0.19 | 0.50 / 0.14 |
+| clock-to-output delay (ns) | 0.77 to 2.92 | 0.59 to 3.04 | 0.54 to 2.90 |
+| synthesised power, acquisition / tracking (uW) | 24.61 / 3.08 | 24.61 / 3.08 | 23.23 / 2.90 |
+| routed power, acquisition / tracking (uW) | 74.98 / 9.37 | 30.80 / 3.85 | 27.70 / 3.46 |
+
+Every column is routed with no violation. With the stock tree's estimate
+the power bench at tt gave 171.5 uW in acquisition and 22.5 uW in tracking
+(`signoff sim signoff/kavringtune.toml power --corner tt`, schematic),
+which missed the tracking stretch of 20 uW. It has not been run with the
+new estimate, which is 47.3 uW and 5.9 uW lower. The CI run, with the
+synthesised estimate of the stock RTL, gave 121.2 uW and 16.2 uW. That
 figure had risen from 113.5 uW to 121.2 uW with clkgen's four-fold
 phase-line drivers and the bootstrap's wider gates.
 
-The routed sequencer's clock-to-output delay lies between 0.77 ns
-and 2.92 ns, and the top bench runs the sequencer at the slowest at tt and
-ss_cold and at the fastest at ff_hot. `signoff/pending` lists every row
-not yet met, with its figure and reason, and the parts not built yet.
+The routed sequencer's clock-to-output delay lies between 0.54 ns (xfer
+at the fast corner) and 2.90 ns. The top bench runs the sequencer at
+2.92 ns at tt and ss_cold and at 0.77 ns at ff_hot, the figures of the
+stock tree, and has not yet been run at the new fastest delay.
+`signoff/pending` lists every row not yet met, with its figure and reason,
+and the parts not built yet.
 
 The differential output of the top bench at tt in acquisition, codes 0,
 1023, 512, 511, 255 and 256 from a supply ramp, then MODE rising and code
