@@ -19,7 +19,7 @@ def main():
 
     # clkgen's schematic at this corner, then the run's array on its edges
     edges = phases.corner_edges(run_dir, vdd)
-    weights.print_figures(*array_weights.simulate_pairs(run_dir, vdd, edges))
+    weights.print_figures(*array_weights.simulate_levels(run_dir, vdd, edges))
 
 
 if __name__ == "__main__":

@@ -57,14 +57,21 @@ def deck_text(sequence, vdd, edges, saves):
 
 
 def simulate_pairs(run_dir, vdd, edges):
-    """Pair levels of the weights bench's conversions, array alone.
+    """Pair levels of the one-hot codes as linearity takes them, array
+    alone, with what else simulate_levels returns."""
+    levels, *rest = simulate_levels(run_dir, vdd, edges, weights.ONEHOT_CODES)
+    return (weights.onehot_pairs(levels), *rest)
+
+
+def simulate_levels(run_dir, vdd, edges, codes=weights.CARRY_CODES):
+    """Levels of the given codes on each pair, array alone.
 
     edges is the table of phases.corner_edges. Returns what
-    weights.simulate_pairs returns, with the raw file read through the
+    weights.simulate_levels returns, with the raw file read through the
     schematic's net names.
     """
     run_dir = Path(run_dir)
-    order = weights.conversions()
+    order = weights.conversions(codes)
     sequence = weights.bench_sequence(order)
     names = weights.array_probes()
     saves = weights.probed_saves(names)
@@ -83,7 +90,7 @@ def simulate_pairs(run_dir, vdd, edges):
     raw = probes.ProbedRaw(rawfile.read_raw(raw_path), names)
 
     try:
-        pairs, repeats = weights.pair_levels(raw, sequence, order)
+        levels, repeats = weights.pair_levels(raw, sequence, order)
     except (KeyError, ValueError) as error:
         raise SystemExit(f"no pair level: {error}") from None
-    return pairs, repeats, raw, sequence, order
+    return levels, repeats, raw, sequence, order

@@ -6,10 +6,10 @@
 .include $ROOT/circuits/kavringtune.spice
 .include $ROOT/benches/sequencer_cosim.spice
 
-* The routed sequencer's clock-to-output delay lies between 0.77 ns (fast
-* Liberty corner) and 2.92 ns (slow), as the flow bench prints. The fast
+* The routed sequencer's clock-to-output delay lies between 0.54 ns (fast
+* Liberty corner) and 2.90 ns (slow), as the flow bench prints. The fast
 * supply takes the fastest and every other corner the slowest.
-.param seqdelay = {vdd > 1.85 ? 0.77n : 2.92n}
+.param seqdelay = {vdd > 1.85 ? 0.54n : 2.90n}
 .model sequencer_model d_cosim simulation="ivlng" delay={seqdelay} sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 
 * --------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# weights.py  bit weights and carry DNL of the array with clkgen
+# weights.py  carry DNL of the array with clkgen
 # ==========================================================================
 
 import os
@@ -21,7 +21,11 @@ INSTANCE = "xarr"
 
 RATING_V = 1.95
 ONEHOT = [1 << k for k in range(10)]
-CODES = [0] + ONEHOT + [1023]
+
+# The carries are converted themselves. Built from the one-hot codes, the
+# level of code 767 carried eight times the numerical error of code 0.
+CARRY_CODES = [0, 255, 256, 511, 512, 767, 768, 1023]
+ONEHOT_CODES = [0] + ONEHOT + [1023]
 RESIDUE_FLOOR_V = 0.05
 RESIDUE_SPAN_S = 2e-9
 
@@ -174,13 +178,15 @@ def boot_vmax(raw, t_from):
     return worst
 
 
-def conversions():
+def conversions(codes=CARRY_CODES):
     """Codes and pairs in the order converted, from power-up.
 
     Code 0 comes first on each pair, with nothing before it, and again at
     the end, so that a level left over from power-up shows as a change.
     """
-    order = [(code, pair) for code in CODES for pair in ("b", "a")]
+    if codes[0] != 0:
+        raise SystemExit("the conversions must start with code 0")
+    order = [(code, pair) for code in codes for pair in ("b", "a")]
     return order + [(0, "b"), (0, "a")]
 
 
@@ -206,7 +212,7 @@ def saved_nodes():
 
 
 def pair_levels(raw, sequence, order):
-    """Each pair's levels as linearity takes them, and its repeated code 0."""
+    """Each pair's level of every code converted, and its repeated code 0."""
     levels = {pair: {} for pair in PAIRS}
     repeats = {}
     for index, (code, pair) in enumerate(order):
@@ -218,15 +224,22 @@ def pair_levels(raw, sequence, order):
             repeats[pair] = level
         else:
             levels[pair][code] = level
-    pairs = {
-        pair: {
-            "zero": levels[pair][0],
-            "onehot": [levels[pair][c] for c in ONEHOT],
-            "full": levels[pair][1023],
+    return levels, repeats
+
+
+def onehot_pairs(levels):
+    """Pair levels as linearity takes them, from the one-hot conversions."""
+    try:
+        return {
+            pair: {
+                "zero": codes[0],
+                "onehot": [codes[c] for c in ONEHOT],
+                "full": codes[1023],
+            }
+            for pair, codes in levels.items()
         }
-        for pair in PAIRS
-    }
-    return pairs, repeats
+    except KeyError as error:
+        raise SystemExit(f"no conversion of code {error} for the bit weights") from None
 
 
 def p2_residue(raw, sequence, order):
@@ -297,12 +310,12 @@ def probed_saves(names):
         raise SystemExit(f"cannot probe the array: {error}") from None
 
 
-def simulate_pairs(run_dir, vdd):
+def simulate_levels(run_dir, vdd):
     """Run the weights deck in run_dir and return each pair's levels in volts.
 
-    Returns the pairs as linearity.dnl_carries takes them, each pair's
-    repeated code-0 level, the raw file read through the schematic's net
-    names, the control sequence and the order of conversions.
+    Returns each pair's level of every code converted, each pair's repeated
+    code-0 level, the raw file read through the schematic's net names, the
+    control sequence and the order of conversions.
     """
     run_dir = Path(run_dir)
     order = conversions()
@@ -315,17 +328,20 @@ def simulate_pairs(run_dir, vdd):
         raise SystemExit(f"ngspice failed (exit {result.returncode}); see weights.log")
     raw = probes.ProbedRaw(rawfile.read_raw(run_dir / "weights.raw"), names)
     try:
-        pairs, repeats = pair_levels(raw, sequence, order)
+        levels, repeats = pair_levels(raw, sequence, order)
     except (KeyError, ValueError) as error:
         raise SystemExit(f"no pair level: {error}") from None
-    return pairs, repeats, raw, sequence, order
+    return levels, repeats, raw, sequence, order
 
 
-def print_figures(pairs, repeats, raw, sequence, order):
-    """Print the bench's figures from what simulate_pairs returns."""
-    dnl = linearity.dnl_carries(pairs)
+def print_figures(levels, repeats, raw, sequence, order):
+    """Print the bench's figures from what simulate_levels returns."""
+    try:
+        dnl = linearity.dnl_measured(levels)
+    except ValueError as error:
+        raise SystemExit(f"no carry DNL: {error}") from None
     carry, first, second = dnl["worst_at"]
-    lsb = (np.mean([p["full"] for p in pairs.values()]) - np.mean([p["zero"] for p in pairs.values()])) / 1023
+    lsb = dnl["lsb"]
 
     print(f"dnl_lsb = {abs(dnl['worst']):.4f}")
     print(f"dnl_signed_lsb = {dnl['worst']:.4f}")
@@ -335,14 +351,13 @@ def print_figures(pairs, repeats, raw, sequence, order):
     same_pair = [v for (c, p, q), v in dnl["table"].items() if p == q]
     print(f"dnl_same_pair_lsb = {max(abs(v) for v in same_pair):.4f}")
     print(f"lsb_mv = {lsb * 1e3:.5f}")
-    print(f"pair_offset_lsb = {(pairs['b']['zero'] - pairs['a']['zero']) / lsb:.4f}")
+    print(f"pair_offset_lsb = {(levels['b'][0] - levels['a'][0]) / lsb:.4f}")
+    for pair in PAIRS:
+        for code in sorted(levels[pair]):
+            print(f"level_{pair}{code}_lsb = {(levels[pair][code] - levels[pair][0]) / lsb:.4f}")
 
-    worse = max(PAIRS, key=lambda p: max(abs(v) for (c, a, b), v in dnl["table"].items() if a == b == p))
-    weights = linearity.weights(pairs[worse]["zero"], pairs[worse]["onehot"])
-    for bit, weight in enumerate(weights):
-        print(f"weight{bit}_lsb = {weight / lsb:.4f}")
-
-    first = linearity.first_conversion(pairs, repeats)
+    ends = {pair: {"zero": codes[0], "full": codes[1023]} for pair, codes in levels.items()}
+    first = linearity.first_conversion(ends, repeats)
     print(f"first_conversion_lsb = {abs(first['worst']):.4f}")
     print(f"first_conversion_signed_lsb = {first['worst']:.4f}")
     print(f"* first conversion of code 0 worst on pair {first['worst_at']}")
@@ -363,7 +378,7 @@ def print_figures(pairs, repeats, raw, sequence, order):
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    print_figures(*simulate_pairs(run_dir, vdd))
+    print_figures(*simulate_levels(run_dir, vdd))
 
 
 if __name__ == "__main__":

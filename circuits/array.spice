@@ -38,9 +38,12 @@ xcb boot_bottom boot_top sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xtn s ton boot_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtp s tonb boot_bottom vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* precharge: boot_bottom to ground fast, boot_top to VDD
+* precharge: boot_bottom to ground fast, boot_top to VDD. xbt and xxp sit
+* with their gate on their source whenever the switch is on, so they are
+* 0.3 um long: at 0.15 um they leaked up to 11 nA between VDD and the tops
+* at ff_hot, enough to move a tracking conversion by 2 LSB.
 xbb boot_bottom bbw bbs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbt boot_top gate pre boot_top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbt boot_top gate pre boot_top sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * gate connection through mg, whose gate x follows boot_bottom when on
 xmg gate x boot_top boot_top sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -48,7 +51,7 @@ xxo x gate boot_top boot_top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.12
 xxn x xon boot_bottom vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * x is lifted to VDD once boot_bottom is grounded after P2, so mg opens
 * before the gate is discharged and boot_top keeps its charge
-xxp x xon pre vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xxp x xon pre vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * The gate discharge is enabled only once x is lifted, which follows the
 * grounding of boot_bottom, so the gate has come down with boot_top first.
@@ -79,6 +82,14 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends ar_dly
+
+* inverter whose rise is starved by a 1 um pull-up, so the edge is slow
+* without the Miller kick that a long-channel inverter gives its output
+.subckt ar_rise a y vdd vss
+xr mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp y a mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends ar_rise
 
 * four-fold NAND for tonb
 .subckt ar_nand2 a b y vdd vss
@@ -136,11 +147,18 @@ xbs vdd vss s d ton tonb xon bbw gdw vdd vss vss ar_boost
 * on nodes that keep their devices reverse biased, because any subthreshold
 * current would reach Cb through the capacitor.
 .subckt ar_replica vdd vss vref top ra
-xri ra rab vdd vss ar_inv
+* rab rises slowly, so xxn takes x down while xxp still holds it at pre.
+* A four-fold edge kicked x 0.24 V above VDD at tt.
+xri ra rab vdd vss ar_rise
 xrd1 rab rabd1 vdd vss ar_dly
 xrd2 rabd1 rabd vdd vss ar_dly
-xps pre rabd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xbs vdd vss top top vdd vss rab vss ra pre vref rab ar_boost
+* The cut from VDD is 0.3 um long. At 0.15 um it leaked 1 nA into pre at
+* ff_hot, which reached Cb's top through xxp and x and lifted it 7 mV over a
+* tracking wait.
+xps pre rabd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* The gate discharge waits for rab to fall, since it ends on rab and would
+* lift it above VDD.
+xbs vdd vss top top vdd vss rab vss rabd1 pre vref rab ar_boost
 .ends ar_replica
 
 * --------------------------------------------------------------------------

@@ -85,10 +85,11 @@ xkne kn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 .subckt cg_pair vdd vss f1l nw w1 f2 f2e w2 en en2 bit bitb rst p3w
 + p1 ra gndp gndn refp refn refb p2 p2b p2wb
 
-* top to VREF, accumulator reset
+* top to VREF, accumulator reset. The reset ends on the narrow window, so
+* the Cb replica's slow turn-on is done before the first P2 begins.
 xp1n f1l en p1n vdd vss cg_nand2
 xp1 p1n p1 vdd vss cg_inv4
-xran f1l en rst ran vdd vss cg_nand3
+xran nw en rst ran vdd vss cg_nand3
 xra ran ra vdd vss cg_inv4
 
 * bottom to ground

@@ -154,8 +154,8 @@ unless the row says otherwise.
      - The latches open on the ungated phase 2, which rises only after the
        last phase 1 tap has fallen.
      - top bench at every corner, with the routed sequencer's slowest
-       clock-to-output delay (2.92 ns) at tt and ss_cold and its fastest
-       (0.77 ns) at ff_hot, as the flow bench prints them.
+       clock-to-output delay (2.90 ns) at tt and ss_cold and its fastest
+       (0.54 ns) at ff_hot, as the flow bench prints them.
    * - S2
      - The bootstrap's strays are charged from the joined top plates in
        every P2 and dumped afterwards, a radix error of about 0.6 LSB per

@@ -1009,3 +1009,39 @@ On the last layout the weights bench gives 0.48 LSB of carry DNL at tt
 (0.37 LSB within a pair, pair offset 0.12 LSB, lsb_mv 0.966), against
 0.86 LSB before. The fit left in mode 0 is the held levels' own error at
 511 (0.97 LSB). The settling rows stay open on the remaining 1.5 fF.
+
+37 Bootstrap PMOS leakage at ff_hot
+===================================
+
+At ff_hot the two speeds differed in gain by 0.46 % (full scale 580.6 mV in
+tracking and 583.3 mV in acquisition, CI run of the top bench), so the
+conversions after the live MODE change lay 2.2 and 2.5 LSB off the line. The
+top bench's droop showed each Cb rising 1.5 to 2.9 mV over the tracking wait
+while Ca stayed within 0.12 mV.
+
+A deck of one pair on the schematic at ff_hot, with both tops set to a level
+by an ideal switch and every phase then held, found two paths. Both are
+0.84/0.15 um PMOS devices that sit with their gate on their source, which
+the kit's models at ff and 85 C let leak nanoamperes.
+
+- In the wait phase the replica's cut from VDD (xps) leaks into pre, and
+  pre reaches Cb's top through xxp and x. Cb rose 9.7, 7.2, 5.7 and 3.5 mV
+  in 6 us with its top at 0.35, 0.6, 0.9 and 1.2 V, and stayed within
+  0.04 mV with the replica taken out or xps at 0.84/0.5 um. The cut of
+  note 13 therefore moved the leak to the cut device itself rather than
+  removing it.
+- While the join is on, its own xxp (source on VDD) leaks into x, which
+  xxn joins to the tops, and xbt leaks from boot_top into VDD, which pulls
+  the tops down through the bootstrap capacitor. With the join held on for
+  6 us the tops rose 66.7, 36.8, 16.3 and 1.8 mV at the same four levels.
+  With xxp alone at 0.3 um they fell 1.5 to 13.9 mV (xbt), and with both at
+  0.3 um they moved by 0.01 to 0.23 mV. A tracking conversion keeps the join
+  on for 167 ns in each of its ten shares, eight times longer than an
+  acquisition conversion, so the leak moved the two speeds apart.
+
+xps and xbt are now 1.68/0.3 um and xxp 0.84/0.3 um, which keeps their
+strength. With only xps changed the top bench at ff_hot in tracking gave
+Cb's droop within 0.09 mV but the same step after the MODE change (2.04
+LSB). With all three, the same bench gave 0.82 LSB of fit error and the
+full scale 583.8 mV in tracking (``signoff sim signoff/kavringtune.toml top
+--corner ff_hot --at mode=1``, schematic).

@@ -66,6 +66,18 @@ def _pair_set(pairs):
     return checked
 
 
+def _endpoint_set(pairs):
+    if not isinstance(pairs, Mapping) or not pairs:
+        raise ValueError("pairs must be a non-empty dict of pair levels")
+    checked = {}
+    for name, pair in pairs.items():
+        if not isinstance(pair, Mapping) or "zero" not in pair or "full" not in pair:
+            raise ValueError(f"pair {name!r} must give its zero and full levels")
+        checked[name] = (finite_scalar(pair["zero"], f"pair {name!r} zero level"), None,
+                         finite_scalar(pair["full"], f"pair {name!r} full level"))
+    return checked
+
+
 def _common_line(checked):
     zero = np.mean([entry[0] for entry in checked.values()])
     full = np.mean([entry[2] for entry in checked.values()])
@@ -135,6 +147,52 @@ def dnl_carries(pairs, carries=CARRIES):
     return {"worst": worst, "worst_at": keys[index], "table": table}
 
 
+def dnl_measured(levels, carries=CARRIES):
+    """DNL across each carry from converted codes, every ordered pair
+    combination.
+
+    levels maps each pair to its converted codes and their levels, and must
+    hold codes 0 and 1023 and both codes of every carry. The LSB is that of
+    the common endpoint line of all pairs.
+    """
+    carries = [_code(carry) for carry in carries]
+    if not carries:
+        raise ValueError("no carry given")
+    if any(carry == FULL_CODE for carry in carries):
+        raise ValueError(f"carry {FULL_CODE} has no next code")
+    needed = sorted({0, FULL_CODE, *carries, *(carry + 1 for carry in carries)})
+    checked = _code_levels(levels, needed)
+    zero = np.mean([pair[0] for pair in checked.values()])
+    full = np.mean([pair[FULL_CODE] for pair in checked.values()])
+    lsb = _positive_lsb(zero, full)
+
+    table = {}
+    for carry in carries:
+        for low_name, low in checked.items():
+            for high_name, high in checked.items():
+                table[(carry, low_name, high_name)] = float(
+                    (high[carry + 1] - low[carry]) / lsb - 1)
+
+    keys = list(table)
+    worst, index = _signed_worst([table[key] for key in keys])
+    return {"worst": worst, "worst_at": keys[index], "table": table, "lsb": float(lsb)}
+
+
+def _code_levels(levels, needed):
+    if not isinstance(levels, Mapping) or not levels:
+        raise ValueError("levels must be a non-empty dict of pairs")
+    checked = {}
+    for name, pair in levels.items():
+        if not isinstance(pair, Mapping):
+            raise ValueError(f"pair {name!r} must map codes to levels")
+        missing = [code for code in needed if code not in pair]
+        if missing:
+            raise ValueError(f"pair {name!r} lacks codes {missing}")
+        checked[name] = {code: finite_scalar(pair[code], f"pair {name!r} code {code}")
+                         for code in needed}
+    return checked
+
+
 # ----------------------------------------------------------------------------
 # Repeatability of code 0
 # ----------------------------------------------------------------------------
@@ -142,11 +200,12 @@ def dnl_carries(pairs, carries=CARRIES):
 def first_conversion(pairs, repeats):
     """Worst change of a pair's code-0 level between two conversions.
 
-    pairs holds each pair's levels with its first conversion of code 0 as
-    "zero", and repeats each pair's later code-0 level. The change is in
-    LSB of the common endpoint line and keeps its sign (repeat - first).
+    pairs holds each pair's first conversion of code 0 as "zero" and its
+    code 1023 as "full", and repeats each pair's later code-0 level. The
+    change is in LSB of the common endpoint line and keeps its sign
+    (repeat - first).
     """
-    checked = _pair_set(pairs)
+    checked = _endpoint_set(pairs)
     if not isinstance(repeats, Mapping) or set(repeats) != set(checked):
         raise ValueError(f"repeats must give a level for exactly the pairs {sorted(checked)}")
     _, lsb = _common_line(checked)

@@ -407,12 +407,13 @@ HAND_DRAWN = {
                    "xgc": NFET, "xgd": NFET, "xgk": NFET},
     "ar_inv":     {"xp": PFET, "xn": NFET},
     "ar_dly":     {"xp": PFET, "xn": NFET},
+    "ar_rise":    {"xr": PFET, "xp": PFET, "xn": NFET},
     "ar_nand2":   {"xpa": PFET, "xpb": PFET, "xna": NFET, "xnb": NFET},
     "ar_nand3":   {"xpa": PFET, "xpb": PFET, "xpc": PFET, "xna": NFET, "xnb": NFET, "xnc": NFET},
     "ar_nor2":    {"xpa": PFET, "xpb": PFET, "xna": NFET, "xnb": NFET},
     "ar_boot":    {"xd1": "ar_dly", "xd2": "ar_dly", "xen": "ar_nand2", "xeni": "ar_inv",
                    "xbw": "ar_nor2", "xxg": "ar_nand3", "xgw": "ar_inv", "xbs": "ar_boost"},
-    "ar_replica": {"xri": "ar_inv", "xrd1": "ar_dly", "xrd2": "ar_dly", "xps": PFET,
+    "ar_replica": {"xri": "ar_rise", "xrd1": "ar_dly", "xrd2": "ar_dly", "xps": PFET,
                    "xbs": "ar_boost"},
     "ar_pair":    {"xca": "ar_unit", "xcb": "ar_unit", "xta": NFET, "xtb": NFET,
                    "xoan": NFET, "xoap": PFET, "xobn": NFET, "xobp": PFET,
@@ -571,7 +572,7 @@ JOIN_GATES = {"pfets": ["xgw.xp", "xxg.xpc", "xxg.xpb", "xxg.xpa", "xbw.xpb", "x
                         "xen.xpb", "xen.xpa", "xd2.xp", "xd1.xp"],
               "nfets": ["xgw.xn", "xxg.xnc", "xxg.xnb", "xxg.xna", "xbw.xnb", "xbw.xna", "xeni.xn",
                         "xen.xnb", "xen.xna", "xd2.xn", "xd1.xn"]}
-REPLICA_GATES = {"pfets": ["xps", "xrd2.xp", "xrd1.xp", "xri.xp"],
+REPLICA_GATES = {"pfets": ["xps", "xrd2.xp", "xrd1.xp", "xri.xp", "xri.xr"],
                  "nfets": ["xrd2.xn", "xrd1.xn", "xri.xn"]}
 
 

@@ -145,9 +145,8 @@ figure had risen from 113.5 uW to 121.2 uW with clkgen's four-fold
 phase-line drivers and the bootstrap's wider gates.
 
 The routed sequencer's clock-to-output delay lies between 0.54 ns (xfer
-at the fast corner) and 2.90 ns. The top bench runs the sequencer at
-2.92 ns at tt and ss_cold and at 0.77 ns at ff_hot, the figures of the
-stock tree, and has not yet been run at the new fastest delay.
+at the fast corner) and 2.90 ns, and the top bench runs the sequencer at
+2.90 ns at tt and ss_cold and at 0.54 ns at ff_hot.
 `signoff/pending` lists every row not yet met, with its figure and reason,
 and the parts not built yet.
 
