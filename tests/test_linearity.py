@@ -5,9 +5,9 @@
 import numpy as np
 import pytest
 
-from kavringtune.linearity import (code_level, dnl_carries, fit_error_lsb,
-                                   inl_endpoint, inl_pairs, lsb_endpoint,
-                                   weights)
+from kavringtune.linearity import (code_level, dnl_carries, dnl_measured,
+                                   fit_error_lsb, inl_endpoint, inl_pairs,
+                                   lsb_endpoint, weights)
 
 
 LSB    = 1.172e-3
@@ -237,3 +237,70 @@ def test_fit_error_recovers_known_errors():
 def test_fit_error_rejects_bad_run(codes, levels):
     with pytest.raises(ValueError):
         fit_error_lsb(codes, levels)
+
+
+# ----------------------------------------------------------------------------
+# DNL of converted carry codes
+# ----------------------------------------------------------------------------
+
+MEASURED = (0, 255, 256, 511, 512, 767, 768, 1023)
+
+
+def converted(offset_lsb=0.0, steps=None):
+    """Ideal levels of the carry codes, with extra LSB added above a carry."""
+    levels = {code: ZERO + (code + offset_lsb) * LSB for code in MEASURED}
+    for carry, extra in (steps or {}).items():
+        for code in MEASURED:
+            if carry < code < 1023:
+                levels[code] += extra * LSB
+    return levels
+
+
+def test_measured_dnl_known_answer():
+    dnl = dnl_measured({"a": converted(steps={511: -0.8})})
+    assert dnl["table"][(511, "a", "a")] == pytest.approx(-0.8, abs=1e-9)
+    assert dnl["table"][(255, "a", "a")] == pytest.approx(0.0, abs=1e-9)
+    assert dnl["worst"] == pytest.approx(-0.8, abs=1e-9)
+    assert dnl["worst_at"] == (511, "a", "a")
+    assert dnl["lsb"] == pytest.approx(LSB)
+
+
+def test_measured_dnl_sees_pair_offset_across_pairs():
+    dnl = dnl_measured({"a": converted(-0.3), "b": converted(0.3)})
+    assert dnl["table"][(767, "a", "b")] == pytest.approx(0.6, abs=1e-9)
+    assert dnl["table"][(767, "b", "a")] == pytest.approx(-0.6, abs=1e-9)
+    assert dnl["table"][(767, "a", "a")] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("step_a, step_b, worst, worst_at", [
+    (0.4, 0.1, 0.4, (255, "a", "a")),
+    (0.1, 0.4, 0.4, (255, "a", "b")),
+    (-0.4, -0.1, -0.4, (255, "a", "a")),
+    (-0.1, -0.4, -0.4, (255, "a", "b")),
+])
+def test_measured_dnl_worst_pick(step_a, step_b, worst, worst_at):
+    dnl = dnl_measured({"a": converted(steps={255: step_a}),
+                        "b": converted(steps={255: step_b})})
+    assert dnl["worst"] == pytest.approx(worst, abs=1e-6)
+    assert dnl["worst_at"] == worst_at
+
+
+@pytest.mark.parametrize("change", [
+    lambda levels: levels["a"].pop(512),
+    lambda levels: levels["b"].pop(1023),
+    lambda levels: levels["a"].update({767: float("nan")}),
+    lambda levels: levels["a"].update({767: None}),
+    lambda levels: [pair.update({1023: ZERO}) for pair in levels.values()],
+])
+def test_measured_dnl_rejects_bad_levels(change):
+    levels = {"a": converted(), "b": converted()}
+    change(levels)
+    with pytest.raises(ValueError):
+        dnl_measured(levels)
+
+
+def test_measured_dnl_rejects_bad_carry():
+    with pytest.raises(ValueError):
+        dnl_measured({"a": converted()}, carries=(1023,))
+    with pytest.raises(ValueError):
+        dnl_measured({}, carries=(511,))
