@@ -62,12 +62,12 @@ xxp x xon pre vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26
 * stops the gate a threshold above gds, since boot_top sits at VDD over the
 * discharged gate and the edges of the next turn-on kick the gate below its
 * resting level.
-* The three stay at 0.42 um: at six times that width their leak into the
-* replica's held gate moved Cb's top by 2 mV over a tracking hold at
-* ff_hot (function 1.36 LSB against 0.42 LSB).
-xgc gate vdd mid mid sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd mid gdw knee vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgk knee knee gds vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The three are six times the minimum width. At 0.42 um the join on the
+* extracted array was still conducting when P1 moved Ca's plates, and the
+* held Cb moved by 3 to 17 mV in every P1.
+xgc gate vdd mid mid sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xgd mid gdw knee vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xgk knee knee gds vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.731 as=0.731 pd=5.62 ps=5.62
 .ends ar_boost
 
 * gate library

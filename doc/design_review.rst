@@ -243,9 +243,16 @@ unless the row says otherwise.
      - The top bench now prints the droop of the held units and the drift
        of the OTA inputs. The droop showed Cb lifted by 11 to 35 mV through
        the replica's x-lift PMOS (failure note 13). The replica's charging
-       paths are now cut from VDD outside the accumulator reset.
-     - top bench at ff_hot in tracking: fit 2.66 LSB before and 0.33 LSB
-       after the first fix (schematic). The CI figures are in the README.
+       paths are cut from VDD outside the accumulator reset, and the cut
+       device, the join's x-lift PMOS and both precharge PMOS devices are
+       0.3 um long, because at 0.15 um they leaked nanoamperes with their
+       gate on their source (failure note 37).
+     - top bench at ff_hot in tracking (schematic): fit 2.66 LSB before and
+       0.33 LSB after the first fix. With the live MODE change the CI run
+       gave 2.15 and 2.51 LSB from a 0.46 % gain step between the speeds,
+       and after note 37 the same bench gave 0.82 LSB with the full scale
+       within 0.3 mV in both speeds (``signoff sim ... top --corner ff_hot
+       --at mode=1``).
    * - L6
      - ``make run`` in a fresh clone stopped at ``import matplotlib``.
      - minor

@@ -1045,3 +1045,86 @@ Cb's droop within 0.09 mV but the same step after the MODE change (2.04
 LSB). With all three, the same bench gave 0.82 LSB of fit error and the
 full scale 583.8 mV in tracking (``signoff sim signoff/kavringtune.toml top
 --corner ff_hot --at mode=1``, schematic).
+
+38 Replica reset edges above the rating
+=======================================
+
+The bootstrap_rating row read 2.02 to 2.07 V over the seeds at tt, worst
+between the replica's x and ground. When RA falls, rab rises and couples
+into x through the gates of xxn and xxp before xxn conducts. A deck of one
+pair at tt, RA driven with a 0.1 ns edge and xxp at 0.84/0.3 um (note 37),
+gave these peaks (schematic). At ff_hot the last row gives 1.93 V and
+1.96 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica reset driver
+     - x (V)
+     - rab (V)
+     - rab above 1.4 V after RA falls (ns)
+   * - four-fold inverter
+     - 2.17
+     - 1.87
+     - 0.1
+   * - 0.6 um slow inverter
+     - 1.93
+     - 2.02
+     - 0.5
+   * - 1 um long-channel inverter
+     - 1.89
+     - 2.19
+     - 0.9
+   * - inverter with a 1 um starved pull-up, discharge on rabd1
+     - 1.84
+     - 1.88
+     - 1.3
+
+The long-channel inverters kick their own output the wrong way through
+their channel capacitance, so the replica now takes rab from an inverter
+whose pull-up is starved by a 0.42/1 um PMOS. Its gate discharge ends on
+rab, so it now starts one slow stage after rab has fallen, since it lifted
+rab 0.3 V above VDD when it started with RA. The slower turn-on needs time
+before the first share, and RA ended only 0.5 ns before P2 rose, so on the
+weights bench the first P2 after a reset lifted the replica's boot_top to
+2.02 V before x had come down. RA now ends on the narrow phase-1 window,
+about 1.2 ns earlier. The weights bench on the nominal seed then reads
+1.94 V at tt (worst at the join's x-lift PMOS) and 2.01 V at ff_hot (the
+join's xxn), where the 1.89 V supply leaves 0.06 V of headroom.
+
+39 Carry DNL built from the one-hot codes
+=========================================
+
+The weights bench built codes 255 to 768 from the levels of code 0 and the
+one-hot codes, so the level of code 767 carried eight times the error of
+code 0 and none of the array's departure from superposition. On the same
+circuit and seed (seed 10 at tt, weights bench run by hand) the one-hot
+sum gave 1.87 LSB at 767/768 across the pairs, and the converted codes gave
+1.56 LSB at 511/512 within one pair. On the nominal seed the converted codes
+give -0.89 LSB at 511/512 at tt, where the one-hot sum gave 0.46 LSB, and
+the top bench of the CI run on the earlier circuit put codes 511 and 512
+0.033 mV apart at tt in acquisition, which is -0.97 LSB. The bench now
+converts 0, 255, 256, 511, 512, 767, 768 and 1023 on each pair, 18
+conversions instead of 26, and the model bench keeps the one-hot codes for
+its bit weights.
+
+40 Gate discharge of the join on the extracted array
+====================================================
+
+With the carries converted (note 39), the extracted array read 13.1 LSB of
+carry DNL at tt (``signoff sim signoff/array.toml array_weights --corner
+tt``), where the one-hot sum had read 2.1 LSB. Following each plate through
+a conversion showed the held Cb moving by 3 to 17 mV in every P1, most when
+the next bit grounded Ca's bottom plate and Cb sat low, because the join
+still conducted when P1 began. Note 33 had kept the gate-discharge devices
+at 0.42 um, since at six times that width Cb drooped in tracking at
+ff_hot. That droop came from the leaks of note 37. With those removed, the
+discharge devices are 2.52/0.3 um: the extracted array reads 0.83 LSB at tt
+(0.62 LSB within a pair, 0.49 LSB between the pairs' zero levels) and
+1.92 V of bootstrap voltage, and the top bench at ff_hot in tracking gives
+0.37 LSB of fit error with every held unit within 0.25 mV over the wait
+(schematic array). On the schematic the weights bench at tt now gives
++1.20 LSB at 511/512 on the nominal seed, against -0.89 LSB before, since
+the wider devices add to the gate node's charge that the replica matches
+only in part, and the schematic carries none of the extracted array's
+184 fF of top-plate wiring.
