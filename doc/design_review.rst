@@ -191,11 +191,13 @@ unless the row says otherwise.
        variant, so it is not a settled figure. On the extracted array the
        join switch was still on when P1 began, because its bootstrap's
        drawn control nets and clkgen's phase lines were slow (failure note
-       33). Its turn-off is now ordered by logic, and the extracted array
-       converts: carry DNL 2.82, 5.85 and 5.17 LSB at tt, ss_cold and
-       ff_hot on its own bench (``signoff run signoff/array.toml``). Open,
-       with the carry DNL over 20 seeds at tt 0.47 to 4.62 LSB on the
-       schematic (CI run).
+       33). Its turn-off is now ordered by logic and its gate discharge is
+       six times wider (failure note 40). With the carry codes converted
+       themselves (failure note 39) the extracted array gives 0.83 LSB at
+       tt on its own bench (``signoff sim signoff/array.toml array_weights
+       --corner tt``), where it gave 13.1 LSB before the wider discharge.
+       Open: the CI run's figures over the corners and seeds are in
+       ``signoff/pending``.
    * - L2
      - Over 20 seeds at tt the carry DNL spread from 0.21 to 1.20 LSB, with
        a pair offset of sigma 0.31 LSB and about 0.05 LSB of spread on every
@@ -232,10 +234,13 @@ unless the row says otherwise.
        of about 0.1 V on the weakly held nodes at turn-on (x, ton, tonb,
        the replica's x) remain.
      - bootstrap_rating row (weights bench, 20 seeds at tt): 2.02 to
-       2.07 V in the CI run, worst between the replica's x and ground,
-       which the four-fold inverter of the replica's reset now kicks above
-       VDD. bootstrap_rating_drawn (array bench, every corner): 2.01, 1.94
-       and 2.08 V. Open.
+       2.07 V in an earlier CI run, worst between the replica's x and
+       ground, which the four-fold inverter of the replica's reset kicked
+       above VDD. The replica now turns on through an inverter with a
+       starved pull-up, and RA ends on the narrow window so that it is on
+       before the first share (failure note 38). Nominal seed: 1.94 V at tt
+       on the schematic and 1.92 V at tt on the extracted array. Open until
+       the seeds and corners are in (``signoff/pending``).
    * - L5
      - Tracking at ff_hot put the full scale 2.5 % short and code 512
        2.7 mV high (function 2.66 LSB).

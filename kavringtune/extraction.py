@@ -12,11 +12,11 @@ IMBALANCE_MAX_FF = 0.15
 PAIR_LOAD_MAX_FF = 0.3
 
 # Cb's top carries this much more wiring than Ca's. The join bootstrap takes
-# charge from the joined tops in proportion to their level (its bulk and
-# boot_bottom are grounded while the switch still conducts), which the
-# replica on Cb matches only in part, and the rest showed as a radix above 2
-# (2.3 LSB of carry DNL at tt on the extracted array with the tops balanced).
-IMBALANCE_TARGET_FF = -5.0
+# charge from the joined tops in proportion to their level, which the
+# replica on Cb matches only in part, and the rest shows as a radix error.
+# With the carry codes converted and the six-fold gate discharge, 5 fF left
+# code 512 0.76 LSB short of 511 at tt on the extracted array.
+IMBALANCE_TARGET_FF = -3.5
 BOOT_NETS = ("boot_bottom", "boot_top", "gate", "x", "mid", "knee")
 BOOT_CORES = {"join": "xjoin_xbs", "replica": "xrep_xbs"}
 

@@ -689,7 +689,7 @@ def set_unit(devices):
 # alone carries the replica bootstrap. The lengths come from the extraction
 # and must be set again when the switches or the routing change (make
 # array-retrim prints them).
-TRIM_UM = {"A": 7.860, "B": -8.255}
+TRIM_UM = {"A": 13.800, "B": -2.175}
 TRIM_FF_PER_UM = 0.235
 
 # Track trim of pair A's two top plates together, in um, negative for pair
@@ -697,7 +697,7 @@ TRIM_FF_PER_UM = 0.235
 # difference of their top-plate wiring over about 1 pF, and pair B's longer
 # run to its switch block would otherwise put 2 % (10 LSB at 511/512)
 # between the pairs.
-PAIR_TRIM_UM = 105.800
+PAIR_TRIM_UM = 102.710
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 

@@ -81,10 +81,10 @@ The figures come from one sign-off run of commit cd6af83 (cd6af838d645d9b7ff6183
 | first_conversion_drawn | `array_weights.first_conversion_lsb` | tt, ss_cold, ff_hot | at most 0.1 | 0.0034 | 0.0035 | 0.0165 | LSB | extracted layout | met |
 <!-- datasheet tables end -->
 
-Seed 10 gives 4.62 LSB of carry DNL in the full weights deck, and its
-weights from the array-only deck at reltol 3e-5 give an INL of 0.48 LSB,
-so part of that figure may be the full deck's numerical error (failure
-note 34).
+The weights bench and the array's own bench convert the carry codes
+themselves on each pair. Carry DNL built from the one-hot codes, as before,
+multiplied the error of code 0 by up to eight and left out the array's
+departure from superposition (failure note 39).
 
 The noise figure is an estimate, because ngspice has no periodic noise
 analysis. It adds the `.noise` output of the charge-transfer loop to the
@@ -194,31 +194,33 @@ and `kavringtune/extraction.py`.
 
 | Pair | C_ab (fF) | Cpa (fF) | Cpb (fF) | Cpa - Cpb (fF) |
 |---|---|---|---|---|
-| pa, na | 0.016 | 182.97 | 187.93 | -4.96 |
-| pb, nb | 0.010 | 182.98 | 187.99 | -5.01 |
-| bound | 0.05 | | | -5.0 +- 0.15 |
+| pa, na | 0.015 | 184.16 | 187.63 | -3.47 |
+| pb, nb | 0.010 | 184.29 | 187.80 | -3.50 |
+| bound | 0.05 | | | -3.5 +- 0.15 |
 
 The top-plate figures count every net but the MIM itself: about 41 fF of
 wiring to the plate's own bottom plate, which adds to the unit (Ca and Cb
 within 0.13 fF), 106 fF to 109 fF to VREF and 36 fF to 39 fF to other
-nets, 2.2 fF of it to the output. The total extracted wiring is 6335 fF
-and the area 76326 um2. The OTA input's track runs between the supply
+nets, 2.2 fF of it to the output. The area is 78132 um2
+(figure of the same run). The OTA input's track runs between the supply
 tracks, 0.22 fF from the output's, and the top plates rise from the matrix
 on met4 over a VREF strip (failure note 36). Three trims are drawn as extra track
 length (`TRIM_UM` and `PAIR_TRIM_UM` in the script, about 0.23 fF per
 um), and `make array-retrim` prints new lengths from a fresh extraction
 whenever the switches or the routing change. Pair A's two top plates
-carry a common 106 um track, because pair B's plates run further to its
+carry a common 103 um track, because pair B's plates run further to its
 switches and the bit's lift is C / (C + Cp), so the pairs' loads must be
-equal (within 0.04 fF now). Within each pair Cb's top carries 5 fF more
+equal (within 0.16 fF now). Within each pair Cb's top carries 3.5 fF more
 than Ca's. That offset takes out the part of the join bootstrap's charge
 that depends on the tops' level and that the replica does not match
-(failure note 33), at tt.
+(failure notes 33 and 40), at tt: on the nominal seed the array bench
+gives 0.33 LSB of carry DNL at tt with it (``signoff sim
+signoff/array.toml array_weights --corner tt``, extracted array).
 
 The report also gives the extracted total of each own net of the two
 bootstrap cores of every pair, which the replica must match. They agree
-within 0.016 fF: boot_bottom 19.39 fF, boot_top 12.97 fF, gate 11.19 fF,
-x 9.75 fF, mid 5.88 fF and knee 1.97 fF in both cores of both pairs.
+within 0.015 fF: boot_bottom 20.00 fF, boot_top 13.35 fF, gate 11.55 fF,
+x 9.71 fF, mid 7.02 fF and knee 2.80 fF in both cores of both pairs.
 
 The drawn array's own configuration (`signoff run signoff/array.toml`)
 passes DRC, LVS, extraction and its planted fault, and judges the extracted
