@@ -445,29 +445,29 @@ array-report``. Extraction is of capacitance only and has no corner.
      - Source
    * - C_ab, top plate to top plate
      - below 0.05 fF
-     - 0.016 fF
+     - 0.015 fF
      - 0.010 fF
      - extracted layout
    * - Cpa - Cpb
-     - -5.0 +- 0.15 fF
-     - -4.96 fF
-     - -5.01 fF
+     - -3.5 +- 0.15 fF
+     - -3.47 fF
+     - -3.50 fF
      - extracted layout
    * - Cpa
      -
-     - 182.97 fF
-     - 182.98 fF
+     - 184.16 fF
+     - 184.29 fF
      - extracted layout
    * - Cpb
      -
-     - 187.93 fF
-     - 187.99 fF
+     - 187.63 fF
+     - 187.80 fF
      - extracted layout
 
-Cb's top carries 5 fF more than Ca's on purpose, to take out the part of
+Cb's top carries 3.5 fF more than Ca's on purpose, to take out the part of
 the join bootstrap's charge that depends on the tops' level and that the
-replica does not match at tt (kavringtune design failures, note 33). The
-array covers 76326 um2.
+replica does not match at tt (kavringtune design failures, notes 33 and
+40). The array covers 78132 um2.
 
 The drawn array's own configuration judges the extracted array on the
 nominal seed at every corner (table 4.5). Its run on the present layout,

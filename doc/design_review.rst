@@ -57,12 +57,13 @@ unless the row says otherwise.
        the top plates and a VREF plane and fill over their routes, and a
        trim track that balances the top plates' wiring.
      - The extraction report (``make array-report``, extracted): C_ab
-       0.016 fF and 0.010 fF for pairs A and B. Cpa - Cpb is trimmed to
-       -4.96 fF and -5.01 fF against a target of -5.0 fF, which takes out
+       0.015 fF and 0.010 fF for pairs A and B. Cpa - Cpb is trimmed to
+       -3.47 fF and -3.50 fF against a target of -3.5 fF, which takes out
        the join bootstrap's level-dependent charge at tt, and the two pairs'
-       mean top-plate loads lie within 0.04 fF (failure note 33). Carry DNL
-       of the extracted array 2.82, 5.85 and 5.17 LSB at tt, ss_cold and
-       ff_hot (``signoff run signoff/array.toml``, present layout). Open.
+       mean top-plate loads lie within 0.16 fF (failure notes 33 and 40).
+       Carry DNL of the extracted array 0.33 LSB at tt on the nominal seed
+       (``signoff sim signoff/array.toml array_weights --corner tt``); the
+       other corners are in ``signoff/pending`` until they are met.
    * - R4
      - A folded cascode slews at half the planned current, so a full-scale
        step misses 248 ns at ff_hot.
