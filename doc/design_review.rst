@@ -224,7 +224,8 @@ unless the row says otherwise.
      - first_conversion row (at most 0.1 LSB, 20 seeds) and the array's
        own first_conversion_drawn row. A top run with codes 0 and 1023
        three times each gave code 0 within 0.02 mV and code 1023 within
-       0.07 mV of each other after the reset.
+       0.07 mV of each other after the reset. CI run of commit 90c07f8:
+       0.0006 to 0.093 LSB over the 20 seeds at tt (schematic), met.
    * - L4
      - The bootstrap devices reach 2.01 V over the seeds at tt and 2.05 V
        at ff_hot against the 1.95 V rating.
@@ -239,9 +240,10 @@ unless the row says otherwise.
        ground, which the four-fold inverter of the replica's reset kicked
        above VDD. The replica now turns on through an inverter with a
        starved pull-up, and RA ends on the narrow window so that it is on
-       before the first share (failure note 38). Nominal seed: 1.94 V at tt
-       on the schematic and 1.92 V at tt on the extracted array. Open until
-       the seeds and corners are in (``signoff/pending``).
+       before the first share (failure note 38). CI run of commit 90c07f8:
+       1.937 to 1.9496 V over the 20 seeds at tt (schematic), met. The
+       array's own row over the corners is in ``signoff/pending`` while it
+       is open.
    * - L5
      - Tracking at ff_hot put the full scale 2.5 % short and code 512
        2.7 mV high (function 2.66 LSB).
