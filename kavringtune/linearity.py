@@ -126,25 +126,13 @@ def lsb_endpoint(level_zero, level_full):
 def dnl_carries(pairs, carries=CARRIES):
     """DNL across each carry for every ordered pair combination."""
     checked = _pair_set(pairs)
-    carries = [_code(carry) for carry in carries]
-    if not carries:
-        raise ValueError("no carry given")
-    if any(carry == FULL_CODE for carry in carries):
-        raise ValueError(f"carry {FULL_CODE} has no next code")
+    carries = _carry_list(carries)
     _, lsb = _common_line(checked)
 
-    table = {}
-    for carry in carries:
-        for low_name, (low_zero, low_weights, _) in checked.items():
-            below = code_level(low_zero, low_weights, carry)
-            for high_name, (high_zero, high_weights, _) in checked.items():
-                above = code_level(high_zero, high_weights, carry + 1)
-                table[(carry, low_name, high_name)] = float(
-                    (above - below) / lsb - 1)
-
-    keys = list(table)
-    worst, index = _signed_worst([table[key] for key in keys])
-    return {"worst": worst, "worst_at": keys[index], "table": table}
+    levels = {name: {code: code_level(zero, bit_weights, code)
+                     for carry in carries for code in (carry, carry + 1)}
+              for name, (zero, bit_weights, _) in checked.items()}
+    return _carry_dnl(levels, carries, lsb)
 
 
 def dnl_measured(levels, carries=CARRIES):
@@ -155,21 +143,28 @@ def dnl_measured(levels, carries=CARRIES):
     hold codes 0 and 1023 and both codes of every carry. The LSB is that of
     the common endpoint line of all pairs.
     """
+    carries = _carry_list(carries)
+    needed = sorted({0, FULL_CODE, *carries, *(carry + 1 for carry in carries)})
+    checked = _code_levels(levels, needed)
+    _, lsb = _common_line({name: (pair[0], None, pair[FULL_CODE])
+                           for name, pair in checked.items()})
+    return _carry_dnl(checked, carries, lsb)
+
+
+def _carry_list(carries):
     carries = [_code(carry) for carry in carries]
     if not carries:
         raise ValueError("no carry given")
     if any(carry == FULL_CODE for carry in carries):
         raise ValueError(f"carry {FULL_CODE} has no next code")
-    needed = sorted({0, FULL_CODE, *carries, *(carry + 1 for carry in carries)})
-    checked = _code_levels(levels, needed)
-    zero = np.mean([pair[0] for pair in checked.values()])
-    full = np.mean([pair[FULL_CODE] for pair in checked.values()])
-    lsb = _positive_lsb(zero, full)
+    return carries
 
+
+def _carry_dnl(levels, carries, lsb):
     table = {}
     for carry in carries:
-        for low_name, low in checked.items():
-            for high_name, high in checked.items():
+        for low_name, low in levels.items():
+            for high_name, high in levels.items():
                 table[(carry, low_name, high_name)] = float(
                     (high[carry + 1] - low[carry]) / lsb - 1)
 
