@@ -406,7 +406,9 @@ the average.
 The curve below splits the power row of each mode by the source that
 feeds it, from the power bench at tt on the schematic, averaged over
 whole conversions, with the sequencer's OpenSTA estimate. The VCM source
-takes a little power back from the IP.
+takes a little power back from the IP. These figures come from the array's schematic,
+which carries none of the drawn array's wiring. With the drawn array the
+switch drivers draw more, and the 20 uW tracking stretch is missed.
 
 .. image:: power_sources.png
    :alt: power by source in each mode
