@@ -41,6 +41,7 @@ SD = 0.48             # source/drain length, keeps the gate stub clear of both s
 GATE_TO_LICON = 0.25
 STUB = 0.26           # met1 stub width, encloses a via1 by 0.055
 TRACK = 0.30          # met2 track width, encloses a via2 by 0.05
+TOP_TRACK = 0.14      # top-plate track between its via pads, met2's least width
 TRACK_PITCH = 0.45
 M3_STUB = 0.34
 SHIELD = 0.9          # VREF strip under a top-plate riser
@@ -689,15 +690,15 @@ def set_unit(devices):
 # alone carries the replica bootstrap. The lengths come from the extraction
 # and must be set again when the switches or the routing change (make
 # array-retrim prints them).
-TRIM_UM = {"A": 13.800, "B": -2.175}
-TRIM_FF_PER_UM = 0.235
+TRIM_UM = {"A": 15.050, "B": -2.560}
+TRIM_FF_PER_UM = 0.177
 
 # Track trim of pair A's two top plates together, in um, negative for pair
 # B's. The bit's lift is C / (C + Cp), so the pairs' gains differ by the
 # difference of their top-plate wiring over about 1 pF, and pair B's longer
 # run to its switch block would otherwise put 2 % (10 LSB at 511/512)
 # between the pairs.
-PAIR_TRIM_UM = 102.710
+PAIR_TRIM_UM = 98.955
 TOP_OFFSET, BOTTOM_OFFSET, DUMMY_OFFSET = 3.0, 7.0, 5.0
 
 
@@ -948,7 +949,15 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
             x1, x2 = min(points) - 0.3, max(points) + 0.3
             if net in spans:
                 x1, x2 = min(x1, spans[net][0]), max(x2, spans[net][1])
-            shapes.rect("met2", x1, y - TRACK / 2, x2, y + TRACK / 2)
+            if net in spans and net != vref:
+                # Every fF on a top plate shrinks the full scale by about
+                # 0.1 %. At the least width the tracks carry 9.4 fF less
+                # than at 0.3 um, with pads where the vias land.
+                shapes.rect("met2", x1, y - TOP_TRACK / 2, x2, y + TOP_TRACK / 2)
+                for xp in xs:
+                    shapes.rect("met2", xp - 0.2, y - TRACK / 2, xp + 0.2, y + TRACK / 2)
+            else:
+                shapes.rect("met2", x1, y - TRACK / 2, x2, y + TRACK / 2)
             drawn[(net, y)] = (x1, x2)
 
     # VREF plane over the band, tied to the guard tracks
@@ -1087,7 +1096,7 @@ def build_half(devices, pairs, extra_devices, core, connectors, trim, pair_trim)
             if extra < 0.005:
                 continue
             y = tracks[net][0]
-            shapes.rect("met2", end - 0.3, y - TRACK / 2, end + extra, y + TRACK / 2)
+            shapes.rect("met2", end - 0.3, y - TOP_TRACK / 2, end + extra, y + TOP_TRACK / 2)
     for net, xc in connectors.items():
         for y in tracks.get(net, []):
             shapes.square("via2", xc, y, 0.2)
