@@ -127,8 +127,10 @@ through a real source impedance and the logic inputs through 1 kOhm with
      - high in cycle 0 of every conversion, after DIN has been taken
    * - VOUTP, VOUTN
      - output
-     - 0.6 to 1.2 V each
-     - differential output into 1 pF per side
+     - 0.6 to 1.2 V each (array's schematic), about 0.65 to 1.15 V with the
+       drawn array
+     - differential output into 1 pF per side; the drawn array's full scale
+       falls short of the specification (section 3.1)
 
 3 Operation and timing
 ======================
@@ -177,8 +179,12 @@ On the P side a set bit grounds Ca's bottom plate, and on the N side a
 clear bit does, so the N side converts 1023 - code. The ideal transfer is
 VOUTP - VOUTN = VREF (2 code - 1023) / 1024, one LSB is 1.172 mV, and the
 top plates stay between 0.6 V and 1.2 V. The top-plate parasitics scale
-the full scale by C / (C + Cp), so the LSB of the endpoint line is a few
-percent smaller (table 4.6).
+the full scale by C / (C + Cp). On the array's schematic the LSB of the
+endpoint line is 1.144 mV at tt (table 4.6). The drawn array's full scale
+falls short of the specification: each of its top plates carries about
+175 fF of wiring, and its LSB is 0.972 mV at tt, 0.992 mV at ss_cold and
+0.953 mV at ff_hot (``signoff run signoff/array.toml`` on the layout of
+commit 23851f3, extracted array, nominal seed), against 1.172 mV.
 
 3.2 Pipeline latency
 --------------------
@@ -422,8 +428,8 @@ sub-units sit in one row in an order that is mirror-symmetric about the
 row centre, so each unit and each pair have their centroid there, and the
 N side mirrors the P side about the centre line. A ring of dummy sub-units
 with both plates on VREF surrounds the matrix, and a met4 guard on VREF
-fills it between the top plates. The top-plate tracks run between VREF
-guard tracks under a VREF met3 plane. The switches sit in a row beside the
+fills it between the top plates. The top-plate tracks run at met2's least
+width between VREF guard tracks under a VREF met3 plane. The switches sit in a row beside the
 routing channel, and the bootstrap core is one cell, placed as drawn for
 the join bootstrap and mirrored for the replica. The picture below is made
 by ``make layout-picture``.
@@ -452,18 +458,18 @@ array-report``. Extraction is of capacitance only and has no corner.
      - extracted layout
    * - Cpa - Cpb
      - -3.5 +- 0.15 fF
-     - -3.47 fF
+     - -3.50 fF
      - -3.50 fF
      - extracted layout
    * - Cpa
      -
-     - 184.16 fF
-     - 184.29 fF
+     - 174.93 fF
+     - 174.94 fF
      - extracted layout
    * - Cpb
      -
-     - 187.63 fF
-     - 187.80 fF
+     - 178.44 fF
+     - 178.44 fF
      - extracted layout
 
 Cb's top carries 3.5 fF more than Ca's on purpose, to take out the part of
@@ -472,10 +478,9 @@ replica does not match at tt (kavringtune design failures, notes 33 and
 40). The array covers 78132 um2.
 
 The drawn array's own configuration judges the extracted array on the
-nominal seed at every corner (table 4.5). Its run on the present layout,
-after the CI run of section 4 and after the OTA input's track was moved
-and the top plates lifted (kavringtune design failures, note 36), gave the
-figures below.
+nominal seed at every corner (table 4.5). Its run on the present layout
+(``signoff run signoff/array.toml`` on the layout of commit 23851f3) gave
+the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -489,22 +494,28 @@ figures below.
      - Status
    * - ``dnl_carries_drawn``
      - at most 0.5 LSB
-     - 2.82
-     - 5.85
-     - 5.17
-     - missed
+     - 0.33
+     - 15.47
+     - 4.47
+     - missed at ss_cold and ff_hot
    * - ``bootstrap_rating_drawn``
      - at most 1.95 V
-     - 2.01
-     - 1.94
-     - 2.08
-     - missed at tt and ff_hot
+     - 1.92
+     - 1.86
+     - 2.00
+     - missed at ff_hot
    * - ``first_conversion_drawn``
      - at most 0.1 LSB
-     - 0.006
-     - 0.027
-     - 0.007
+     - 0.005
+     - 0.004
+     - 0.002
      - met
+   * - ``full_scale_drawn``
+     - at least 1.055 mV
+     - 0.972
+     - 0.992
+     - 0.953
+     - missed
 
 The DAC's benches simulate the array's schematic, because the whole
 circuit on the extracted array has not yet met its rows (section 8).

@@ -306,6 +306,11 @@ unless the row says otherwise.
        132 to 147 s each on the schematic).
      - CI wall time printed by ``.ci/run``: 4238 s on eight cores with two
        to four other simulations beside it for most of the run. Open.
+   * - L8
+     - The drawn array's LSB was 0.964 mV at tt, 18 % short.
+     - serious
+     - Narrower top-plate tracks (failure note 41).
+     - ``full_scale_drawn``, extracted: 0.972 mV at tt. Open.
 
 2 Crossings
 ===========

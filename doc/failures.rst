@@ -1128,3 +1128,47 @@ discharge devices are 2.52/0.3 um: the extracted array reads 0.83 LSB at tt
 the wider devices add to the gate node's charge that the replica matches
 only in part, and the schematic carries none of the extracted array's
 184 fF of top-plate wiring.
+
+41 Full scale of the drawn array
+================================
+
+With the extracted array the LSB of the endpoint line was 0.964 mV at tt
+(``signoff sim signoff/array.toml array_weights --corner tt``), 18 %
+short of 1.172 mV, where the schematic gives 1.144 mV. Every top plate
+carried about 184 fF of extracted wiring, 107 fF of it to VREF: the VREF
+plane over the top-plate tracks, the guard tracks beside them, the met4
+fill between the risers, the matrix guard and dummies, and the VREF strips
+under the risers. The bit's charge reaches the accumulator scaled by
+C / (C + Cp), and a Cp common to Ca and Cb leaves the carries' ratios
+alone, so no DNL row saw it. Splitting the VREF structures into separate
+nets in a Magic extraction of Ca's top of pair A gave 34 fF to the guard
+tracks and the switch row, 30 fF to the plane, 18 fF to the fill, 17 fF to
+the matrix guard and 8 fF to the riser strips. Three changes were tried.
+
+Setting the bit on Ca's top plate, to VREF or ground, with every bottom on
+ground outside the output phase, charges each capacitance from the top to
+a fixed node with the unit, and the full scale no longer depends on the
+wiring. On the extracted array it gave 1.126 mV at tt. The join's gate
+then had to come down to ground, since a gate resting a threshold above
+ground kept the join conducting while P1 took Ca's top to ground (27 LSB
+of carry DNL); the replica's pre needed 34 fF against the kick of its
+cut device (2.09 V from x); and the share came to depend on the previous
+bit. A fit of every share of the extracted run over Ca's and Cb's levels
+left 1.2 mV more loss when a set bit was followed by a clear one. Trimmed
+for imbalances of -4, -7 and -10 fF, the carries at 511/512 read +1.41,
++0.01 and -1.35 LSB and those at 255/256 -0.57, -1.25 and -1.93 LSB, so no
+trim meets 0.5 LSB at tt, where the present array reads 0.33 LSB. With the
+top reset to VREF in every P1 the join starts each share from the same
+state. The change was not kept.
+
+Moving the VREF guard tracks one slot further from the top-plate tracks
+raised each top's capacitance by 1.2 fF, since the plane's fringe grew
+more than the side coupling fell (extraction only). Not kept.
+
+Drawing the top-plate tracks at met2's least width between their via pads
+took each top from 184.2 fF to 174.9 fF. ``signoff run
+signoff/array.toml`` on that layout gives 0.972 mV at tt, 0.992 mV at
+ss_cold and 0.953 mV at ff_hot, with the carry DNL at tt unchanged
+(0.33 LSB). It is kept, and the row stays open: the top plates' wiring
+would have to fall to about 50 fF to fixed nodes, which needs the
+switches beside the matrix or a guard that follows Ca's bottom plate.

@@ -7,8 +7,9 @@ built for microwatts. Conversion is a quasi-passive pipelined charge-sharing
 DAC: on each side four equal 0.82 pF MIM units work as two ping-ponged pairs,
 charged LSB first and halved by successive charge sharing, and a
 direct-charge-transfer stage places the converted charge across a
-folded-cascode OTA into the 1 pF load. Full scale is +-0.6 V differential
-(1 LSB = 1.172 mV), one conversion takes 24 clock cycles, and a pin selects
+folded-cascode OTA into the 1 pF load. Full scale is specified as +-0.6 V
+differential (1 LSB = 1.172 mV); the drawn array falls about 17 % short of
+it (section 1). One conversion takes 24 clock cycles, and a pin selects
 1 MS/s (acquisition) or 125 kS/s with the OTA bias cut by eight (tracking).
 
 ```
@@ -197,28 +198,33 @@ and `kavringtune/extraction.py`.
 
 | Pair | C_ab (fF) | Cpa (fF) | Cpb (fF) | Cpa - Cpb (fF) |
 |---|---|---|---|---|
-| pa, na | 0.015 | 184.16 | 187.63 | -3.47 |
-| pb, nb | 0.010 | 184.29 | 187.80 | -3.50 |
+| pa, na | 0.015 | 174.93 | 178.44 | -3.50 |
+| pb, nb | 0.010 | 174.94 | 178.44 | -3.50 |
 | bound | 0.05 | | | -3.5 +- 0.15 |
 
 The top-plate figures count every net but the MIM itself: about 41 fF of
 wiring to the plate's own bottom plate, which adds to the unit (Ca and Cb
-within 0.13 fF), 106 fF to 109 fF to VREF and 36 fF to 39 fF to other
-nets, 2.2 fF of it to the output. The area is 78132 um2
+within 0.13 fF), 100 fF to 103 fF to VREF and 33 fF to 35 fF to other
+nets, 2.0 fF to 2.2 fF of it to the output. The area is 78132 um2
 (figure of the same run). The OTA input's track runs between the supply
 tracks, 0.22 fF from the output's, and the top plates rise from the matrix
-on met4 over a VREF strip (failure note 36). Three trims are drawn as extra track
-length (`TRIM_UM` and `PAIR_TRIM_UM` in the script, about 0.23 fF per
-um), and `make array-retrim` prints new lengths from a fresh extraction
+on met4 over a VREF strip (failure note 36). The top-plate tracks run at
+met2's least width between their via pads, which takes 9.4 fF off each top
+plate (failure note 41). Three trims are drawn as extra track length
+(`TRIM_UM` and `PAIR_TRIM_UM` in the script, about 0.18 fF per um), and `make array-retrim` prints new lengths from a fresh extraction
 whenever the switches or the routing change. Pair A's two top plates
-carry a common 103 um track, because pair B's plates run further to its
+carry a common 99 um track, because pair B's plates run further to its
 switches and the bit's lift is C / (C + Cp), so the pairs' loads must be
-equal (within 0.16 fF now). Within each pair Cb's top carries 3.5 fF more
+equal (within 0.01 fF now). Within each pair Cb's top carries 3.5 fF more
 than Ca's. That offset takes out the part of the join bootstrap's charge
 that depends on the tops' level and that the replica does not match
 (failure notes 33 and 40), at tt: on the nominal seed the array bench
-gives 0.33 LSB of carry DNL at tt with it (``signoff sim
-signoff/array.toml array_weights --corner tt``, extracted array).
+gives 0.33 LSB of carry DNL at tt with it (`signoff run
+signoff/array.toml` on the layout of commit 23851f3, extracted array).
+The same run puts the drawn array's LSB at 0.972 mV at tt, 0.992 mV at
+ss_cold and 0.953 mV at ff_hot: with about 175 fF of wiring on each top
+plate the drawn array's full scale falls short of the specification's
+1.172 mV LSB (failure note 41, listed in `signoff/pending`).
 
 The report also gives the extracted total of each own net of the two
 bootstrap cores of every pair, which the replica must match. They agree
