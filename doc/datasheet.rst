@@ -568,34 +568,29 @@ extracted netlist. Each row in ``signoff/pending`` stands open until it is
 met, and the ones that the run of section 4 missed are listed below with
 their reasons.
 
-- function: missed at ff_hot in both runs, where the conversions after the
-  live MODE change lie off the line of the other speed. At ff_hot the two
-  speeds differ in gain by about 0.5 %, because Cb's top drifts over a
-  tracking hold through the replica bootstrap's leakage (kavringtune
-  design failures, notes 13 and 35). function_typical is met.
-- dnl_carries and dnl_carries_drawn: the carry DNL is a radix error of the
-  charge sharing. The part left after the bootstrap's reordered turn-off
-  is the join bootstrap's level-dependent charge, which the replica
-  matches only in part, and the full weights deck carries about 0.1 LSB
-  of numerical error (notes 33 and 34).
-- first_conversion: missed in some seeds. The figure carries up to
-  0.05 LSB of numerical error at the bench's tolerance (note 34).
-- bootstrap_rating and bootstrap_rating_drawn: the largest voltage across
-  a bootstrap device exceeds the 1.95 V rating, worst between the
-  replica's node x and ground, which the four-fold inverter of its reset
-  kicks above VDD.
-- model_agreement: the model has no output-stage settling or leakage, and
-  the tracking run holds the live MODE change.
+- dnl_carries: 0.50 to 1.39 LSB over the 20 seeds at tt, 19 above
+  0.5 LSB. With the carry codes converted the bench reads the array's
+  departure from superposition, and the join bootstrap's level-dependent
+  charge is matched by the replica only in part (kavringtune design
+  failures, notes 39 and 40).
+- dnl_carries_drawn: met at tt (0.33 LSB), 15.47 LSB at ss_cold and
+  4.47 LSB at ff_hot, where code 512 lies far from 511.
+- bootstrap_rating_drawn: 2.00 V at ff_hot between the join's x and
+  ground, where the 1.89 V supply leaves 0.06 V of headroom.
+- full_scale_drawn: 0.953 to 0.992 mV against at least 1.055 mV, because
+  each top plate carries about 175 fF of wiring (note 41).
+- model_agreement: 0.598 LSB at ss_cold in acquisition. The model builds
+  its codes from one-hot levels, which the array does not obey, and has
+  no output-stage settling.
 
-The following parts are not built or not run yet. The settling row asks
-for the extracted array, but the DAC's benches still simulate the array's
-schematic, because the whole circuit on the extracted array put the run
-codes off the line (note 36). The model takes its bit weights from the
-array, but its settling residue and noise are zero. The circuit fault that
-must move a figure of the model is not planted, and the planted clkgen
-latch-phase fault no longer moves function_typical past its limit, so it
-is not caught. Switch mismatch of the output phase is not seen by the
-weights bench, which reads the wait phase. The crossings of the design
-review ran once on the circuits before note 33 and have not been run
-again. A clean-clone CI run takes about 71 minutes against the 30-minute
-aim.
+The following parts are not built or not run yet. The DAC's benches
+simulate the array's schematic; the whole circuit on the extracted array
+missed settling at tt (0.70 LSB) on an earlier layout (note 36). The
+model's settling residue and noise are zero. The planted Cb slip runs only
+under ``signoff run --release``, since its 20-seed rerun of the inl row
+would take CI past its limit. Switch mismatch of the output phase is not
+seen by the weights bench, which reads the wait phase. The crossings of
+the design review have not been run on the present circuits. A dip of
+about 21 LSB after each CLK edge of the output phase is not judged by any
+row. A clean-clone CI run of commit 0d7bbd1 took 3926 s against the
+30-minute aim.
