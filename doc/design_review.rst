@@ -304,8 +304,8 @@ unless the row says otherwise.
        times for the phase edges (35 to 46 s each), and the array deck
        29 times (model bench 20, agree bench 6, the drawn array's bench 3,
        132 to 147 s each on the schematic).
-     - CI wall time printed by ``.ci/run``: 4238 s on eight cores with two
-       to four other simulations beside it for most of the run. Open.
+     - CI wall time printed by ``.ci/run``: 3850 s on the clean-clone run
+       of commit d51132b, eight cores, nothing else running. Open.
    * - L8
      - The drawn array's LSB was 0.964 mV at tt, 18 % short.
      - serious

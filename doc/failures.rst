@@ -1133,7 +1133,8 @@ only in part, and the schematic carries none of the extracted array's
 ================================
 
 With the extracted array the LSB of the endpoint line was 0.964 mV at tt
-(``signoff sim signoff/array.toml array_weights --corner tt``), 18 %
+(``signoff sim signoff/array.toml array_weights --corner tt`` on the
+layout of commit b5969bb), 18 %
 short of 1.172 mV, where the schematic gives 1.144 mV. Every top plate
 carried about 184 fF of extracted wiring, 107 fF of it to VREF: the VREF
 plane over the top-plate tracks, the guard tracks beside them, the met4
