@@ -846,7 +846,6 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
             raise SystemExit(f"array.py: net {stub[2]} has no track")
 
     vref = next(net for net in spans if len(tracks[net]) > 1)
-    tops = set(spans) - {vref}
     band = [y for net in spans for y in tracks[net]]
     band_low, band_top = min(band), max(band)
     plane_low = band_low - 0.35
@@ -872,10 +871,10 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
         holes.insert(box(x - 0.65, y - 0.65, x + 0.65, y + 0.65))
 
     used, drawn = {}, {}
-    shielded = [stub for stub in stubs_above if stub[2] in tops]
+    shielded = [stub for stub in stubs_above if stub[2] in spans and stub[2] != vref]
     shielded.sort(key=lambda s: ((s[0], s[2]) not in forced, s[0]))
     # the matrix stubs rise on met4 through the band as well
-    descents = [(x, net) for x, _, net in stubs_below if net in tops]
+    descents = [(x, net) for x, _, net in stubs_below if net in spans and net != vref]
     jogs = []
     for k, (x, y_top, net) in enumerate(shielded):
         # Top-plate stubs from the switches cross the channel on met4 above
@@ -950,7 +949,7 @@ def route_channel(shapes, stubs_above, stubs_below, y_bottom, order, extents, sp
             x1, x2 = min(points) - 0.3, max(points) + 0.3
             if net in spans:
                 x1, x2 = min(x1, spans[net][0]), max(x2, spans[net][1])
-            if net in tops:
+            if net in spans and net != vref:
                 # Every fF on a top plate shrinks the full scale by about
                 # 0.1 %. At the least width the tracks carry 9.4 fF less
                 # than at 0.3 um, with pads where the vias land.
